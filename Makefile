@@ -38,3 +38,24 @@ sim: netlist
 test: netlist
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/rudel.toml
+
+# Draw the first integrator in Magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: layout layout-plot
+
+layout: build/layout/rudel_int1.gds
+
+build/layout/rudel_int1.gds: layout/rudel_int1.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  ../../layout/rudel_int1.tcl </dev/null >magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "error: Magic wrote no GDS"; exit 1; }
+
+# Plot the drawn layout from its GDS
+layout-plot: layout
+	$(LAYOUT_PYTHON) layout/plot_layout.py build/layout/rudel_int1.gds doc/rudel_int1_layout.png \
+	  "make layout-plot, commit $$(git describe --always --dirty)"

@@ -328,44 +328,3 @@ C {sky130_fd_pr/res_xhigh_po_0p69.sym} 840 380 0 0 {name=RU16 L=29.7 model=res_x
 C {devices/lab_pin.sym} 840 350 0 1 {name=l219 sig_type=std_logic lab=u15}
 C {devices/lab_pin.sym} 840 410 0 1 {name=l220 sig_type=std_logic lab=idum}
 C {devices/lab_pin.sym} 820 380 0 0 {name=l221 sig_type=std_logic lab=vss}
-T {Estimated wire loads} 1160 -280 0 0 0.3 0.3 {}
-C {devices/capa.sym} 1200 -200 0 0 {name=C_w_iin m=1 value=60f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1200 -230 0 1 {name=l222 sig_type=std_logic lab=iin}
-C {devices/lab_pin.sym} 1200 -170 0 1 {name=l223 sig_type=std_logic lab=vss}
-T {input routing and pair gate} 1230 -210 0 0 0.16 0.16 {}
-C {devices/capa.sym} 1460 -200 0 0 {name=C_w_idum m=1 value=60f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1460 -230 0 1 {name=l224 sig_type=std_logic lab=idum}
-C {devices/lab_pin.sym} 1460 -170 0 1 {name=l225 sig_type=std_logic lab=vss}
-T {input routing and pair gate} 1490 -210 0 0 0.16 0.16 {}
-C {devices/capa.sym} 1720 -200 0 0 {name=C_w_fbn m=1 value=100f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1720 -230 0 1 {name=l226 sig_type=std_logic lab=fbn}
-C {devices/lab_pin.sym} 1720 -170 0 1 {name=l227 sig_type=std_logic lab=vss}
-T {Cint met3 plate to substrate} 1750 -210 0 0 0.16 0.16 {}
-C {devices/capa.sym} 1980 -200 0 0 {name=C_w_fbp m=1 value=100f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1980 -230 0 1 {name=l228 sig_type=std_logic lab=fbp}
-C {devices/lab_pin.sym} 1980 -170 0 1 {name=l229 sig_type=std_logic lab=vss}
-T {Cint met3 plate to substrate} 2010 -210 0 0 0.16 0.16 {}
-C {devices/capa.sym} 2240 -200 0 0 {name=C_w_on m=1 value=30f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2240 -230 0 1 {name=l230 sig_type=std_logic lab=on}
-C {devices/lab_pin.sym} 2240 -170 0 1 {name=l231 sig_type=std_logic lab=vss}
-T {output routing} 2270 -210 0 0 0.16 0.16 {}
-C {devices/capa.sym} 1200 -40 0 0 {name=C_w_op m=1 value=30f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1200 -70 0 1 {name=l232 sig_type=std_logic lab=op}
-C {devices/lab_pin.sym} 1200 -10 0 1 {name=l233 sig_type=std_logic lab=vss}
-T {output routing} 1230 -50 0 0 0.16 0.16 {}
-C {devices/capa.sym} 1460 -40 0 0 {name=C_w_fn m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1460 -70 0 1 {name=l234 sig_type=std_logic lab=fn}
-C {devices/lab_pin.sym} 1460 -10 0 1 {name=l235 sig_type=std_logic lab=vss}
-T {folding node routing} 1490 -50 0 0 0.16 0.16 {}
-C {devices/capa.sym} 1720 -40 0 0 {name=C_w_fp m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1720 -70 0 1 {name=l236 sig_type=std_logic lab=fp}
-C {devices/lab_pin.sym} 1720 -10 0 1 {name=l237 sig_type=std_logic lab=vss}
-T {folding node routing} 1750 -50 0 0 0.16 0.16 {}
-C {devices/capa.sym} 1980 -40 0 0 {name=C_w_tail m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1980 -70 0 1 {name=l238 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1980 -10 0 1 {name=l239 sig_type=std_logic lab=vss}
-T {tail routing} 2010 -50 0 0 0.16 0.16 {}
-C {devices/capa.sym} 2240 -40 0 0 {name=C_w_dac m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2240 -70 0 1 {name=l240 sig_type=std_logic lab=dac}
-C {devices/lab_pin.sym} 2240 -10 0 1 {name=l241 sig_type=std_logic lab=vss}
-T {DAC1 array routing} 2270 -50 0 0 0.16 0.16 {}
