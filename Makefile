@@ -43,7 +43,7 @@ test: netlist
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: layout layout-plot
+.PHONY: layout layout-plot extract
 
 layout: build/layout/rudel_int1.gds
 
@@ -54,6 +54,18 @@ build/layout/rudel_int1.gds: layout/rudel_int1.tcl
 	  ../../layout/rudel_int1.tcl </dev/null >magic.log 2>&1 \
 	  || { tail -20 magic.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/magic.log; echo "error: Magic wrote no GDS"; exit 1; }
+
+# Extract it for the loop benches, with parallel fingers merged
+# signoff's own extraction keeps every gate finger as a device, which nearly
+# doubles the time of a mod run. This netlist keeps every capacitor.
+extract: build/layout/rudel_int1.merged.spice
+
+build/layout/rudel_int1.merged.spice: build/layout/rudel_int1.gds layout/extract.tcl rudel/fingers.py build/xschem/rudel_int1.spice
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  ../../layout/extract.tcl </dev/null >extract.log 2>&1 \
+	  || { tail -20 extract.log; exit 1; }
+	@grep -q "exttospice finished" build/layout/extract.log || { tail -20 build/layout/extract.log; echo "error: Magic did not finish the extraction"; exit 1; }
+	$(PYTHON) -m rudel.fingers build/layout/rudel_int1.fingers.spice build/xschem/rudel_int1.spice $@
 
 # Plot the drawn layout from its GDS
 layout-plot: layout
