@@ -3,6 +3,9 @@ RUDEL comparator and DAC driver
 
 .param tclk=97.65625n
 .param tedge=20n
+.param sequence=1
+.param previous=0
+.param trial=0
 
 * supplies
 vdd vdd 0 {vdd}
@@ -14,16 +17,32 @@ vss vss 0 0
 vclk clks 0 pulse(0 {vdd} {tedge-0.1n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
 rclk clks clk 200
 
-* differential input +10m -10m +1m -1m +400m -1m -400m +1m, changed mid-period
+* differential input +10m -10m +1m -1m -1m +400m -1m -400m +1m +1m, changed mid-period
 vincm cm 0 {vcm}
-vhalfp srcp cm pwl(
-+ 0 5m 68.828n 5m 69.828n -5m 166.484n -5m 167.484n 0.5m 264.141n 0.5m
-+ 265.141n -0.5m 361.797n -0.5m 362.797n 200m 459.453n 200m 460.453n -0.5m
-+ 557.109n -0.5m 558.109n -200m 654.766n -200m 655.766n 0.5m)
-vhalfn cm srcn pwl(
-+ 0 5m 68.828n 5m 69.828n -5m 166.484n -5m 167.484n 0.5m 264.141n 0.5m
-+ 265.141n -0.5m 361.797n -0.5m 362.797n 200m 459.453n 200m 460.453n -0.5m
-+ 557.109n -0.5m 558.109n -200m 654.766n -200m 655.766n 0.5m)
+vhalfp seqp cm pwl(
++ 0 {5m*sequence} 68.828n {5m*sequence} 69.828n {-5m*sequence}
++ 166.484n {-5m*sequence} 167.484n {0.5m*sequence}
++ 264.141n {0.5m*sequence} 265.141n {-0.5m*sequence}
++ 361.797n {-0.5m*sequence} 362.797n {-0.5m*sequence}
++ 459.453n {-0.5m*sequence} 460.453n {200m*sequence}
++ 557.109n {200m*sequence} 558.109n {-0.5m*sequence}
++ 654.766n {-0.5m*sequence} 655.766n {-200m*sequence}
++ 752.422n {-200m*sequence} 753.422n {0.5m*sequence}
++ 850.078n {0.5m*sequence} 851.078n {0.5m*sequence})
+vhalfn cm seqn pwl(
++ 0 {5m*sequence} 68.828n {5m*sequence} 69.828n {-5m*sequence}
++ 166.484n {-5m*sequence} 167.484n {0.5m*sequence}
++ 264.141n {0.5m*sequence} 265.141n {-0.5m*sequence}
++ 361.797n {-0.5m*sequence} 362.797n {-0.5m*sequence}
++ 459.453n {-0.5m*sequence} 460.453n {200m*sequence}
++ 557.109n {200m*sequence} 558.109n {-0.5m*sequence}
++ 654.766n {-0.5m*sequence} 655.766n {-200m*sequence}
++ 752.422n {-200m*sequence} 753.422n {0.5m*sequence}
++ 850.078n {0.5m*sequence} 851.078n {0.5m*sequence})
+
+* offset search: one decision at previous, then one at trial
+vtrialp srcp seqp pwl(0 {previous/2} {tedge+tclk/2} {previous/2} {tedge+tclk/2+1n} {trial/2})
+vtrialn seqn srcn pwl(0 {previous/2} {tedge+tclk/2} {previous/2} {tedge+tclk/2+1n} {trial/2})
 
 * second integrator output: 2 kOhm and 0.5 pF a side
 rsrcp srcp inp 2k
@@ -69,21 +88,21 @@ ihighb 0 dhighb 10u
 .control
 save v(clk) v(q) v(qb) v(dac) v(dacb) v(inp) v(inn) v(srcp) v(srcn) v(vdd) v(vref)
 + i(vdd) v(dlow) v(dlowb) v(dhigh) v(dhighb)
-tran 5p 810n 0 10p
+tran 5p 1000n 0 10p
 
 let tclk = 97.65625e-9
 let vhalf = mean(v(vdd)) / 2
 let vrhalf = mean(v(vref)) / 2
-compose expect values 1 0 1 0 1 0 0 1
-compose edge values 0 0 0 0 0 0 0 0
-compose qdelay values 0 0 0 0 0 0 0 0
-compose dacdelay values 0 0 0 0 0 0 0 0
-compose dacbdelay values 0 0 0 0 0 0 0 0
+compose expect values 1 0 1 0 0 1 0 0 1 1
+compose edge values 0 0 0 0 0 0 0 0 0 0
+compose qdelay values 0 0 0 0 0 0 0 0 0 0
+compose dacdelay values 0 0 0 0 0 0 0 0 0 0
+compose dacbdelay values 0 0 0 0 0 0 0 0 0 0
 
 * check each decision, time its q, dac and dacb edges
 let state = 0
 let k = 0
-while k lt 8
+while k lt 10
   let rise = k + 1
   let tc = -1
   meas tran tc when v(clk)=$&vhalf rise=$&rise
@@ -121,7 +140,7 @@ end
 
 * delay to q at 10 mV and at 1 mV, worse of both directions
 let delay_10mv_ns = max(qdelay[0], qdelay[1]) * 1e9
-let delay_1mv_ns = max(max(qdelay[2], qdelay[3]), max(qdelay[5], qdelay[7])) * 1e9
+let delay_1mv_ns = max(max(qdelay[2], qdelay[3]), max(qdelay[6], qdelay[8])) * 1e9
 
 * delay to dac at 10 mV, and its rising less falling skew
 let dac_fall_ns = dacdelay[0] * 1e9
@@ -185,5 +204,78 @@ echo "kick_diff_mv = $&kick_diff_mv"
 echo "kick_cm_mv = $&kick_cm_mv"
 echo "ron_up_ohm = $&ron_up_ohm"
 echo "ron_down_ohm = $&ron_down_ohm"
+
+* offset after a 1 and after a 0, by bisection
+* The decisions above already hold +-1 mV after either bit, so the search
+* starts there. Each trial decides previous at the first edge and trial at
+* the second, with steps of 50 ps at most.
+destroy all
+let search = 1m
+let trials = 8
+compose offset values 0 0
+alterparam sequence = 0
+alterparam tedge = 5n
+let j = 0
+while j lt 2
+  let before = 1 - j
+  let lo = -search
+  let hi = search
+  let moved_lo = 0
+  let moved_hi = 0
+  let n = 0
+  while n lt trials
+    let mid = (lo + hi) / 2
+    if before
+      alterparam previous = 20m
+    else
+      alterparam previous = -20m
+    end
+    alterparam trial = $&mid
+    reset
+    tran 5p 124n 0 50p
+
+    * check the previous decision, then read the trial's
+    let vh = mean(v(vdd)) / 2
+    let qbefore = -10
+    let qafter = -10
+    meas tran qbefore find v(q) at=54n
+    meas tran qafter find v(q) at=123n
+    if qbefore lt -1 or qafter lt -1
+      echo "error: offset trial not measured"
+      quit 1
+    end
+    if (qbefore gt vh) ne before
+      echo "error: offset trial did not set the previous bit"
+      quit 1
+    end
+    if qafter gt vh
+      let hi = mid
+      let moved_hi = 1
+    else
+      let lo = mid
+      let moved_lo = 1
+    end
+    destroy all
+    let n = n + 1
+  end
+  if moved_lo eq 0 or moved_hi eq 0
+    echo "error: the offset after a $&before lies outside +-1 mV"
+    quit 1
+  end
+  let offset[j] = (lo + hi) / 2
+  let j = j + 1
+end
+
+* memory: offset after a 1 less offset after a 0
+let offset_one_mv = offset[0] * 1e3
+let offset_zero_mv = offset[1] * 1e3
+let memory_mv = offset_one_mv - offset_zero_mv
+let memory_abs_mv = abs(memory_mv)
+let resolution_mv = 2 * search / 2^trials * 1e3
+echo "offset_one_mv = $&offset_one_mv"
+echo "offset_zero_mv = $&offset_zero_mv"
+echo "memory_mv = $&memory_mv"
+echo "memory_abs_mv = $&memory_abs_mv"
+echo "search resolution $&resolution_mv mV"
 .endc
 .end

@@ -276,7 +276,7 @@ C {devices/lab_pin.sym} 20 370 0 1 {name=l61 lab=vdd}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l62 lab=outp}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l63 lab=set_n}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l64 lab=vdd}
-T {MSETP: set inverter, equal load on outp and outn} 60 380 0 0 0.2 0.2 {}
+T {MSETP: set inverter, the only latch load on outp, with set_n at vdd at every decision whatever q holds} 60 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MSETN
 L=0.15
 W=0.42
@@ -341,10 +341,10 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 670 0 1 {name=l77 lab=vdd}
-C {devices/lab_pin.sym} -20 700 0 0 {name=l78 lab=set_n}
+C {devices/lab_pin.sym} -20 700 0 0 {name=l78 lab=q_up_n}
 C {devices/lab_pin.sym} 20 730 0 1 {name=l79 lab=q}
 C {devices/lab_pin.sym} 20 700 0 1 {name=l80 lab=vdd}
-T {MQUP: sets q, lvt like the DAC driver so the skew holds at ss and 0 C, 3 um for 70 fF of load} 60 680 0 0 0.2 0.2 {}
+T {MQUP: sets q from q_up_n, lvt like the DAC driver so the skew holds at ss and 0 C, 3 um for 70 fF of load} 60 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 820 0 0 {name=MQDN
 L=0.15
 W=0.8
@@ -358,10 +358,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 790 0 1 {name=l81 lab=q}
-C {devices/lab_pin.sym} -20 820 0 0 {name=l82 lab=outn}
+C {devices/lab_pin.sym} -20 820 0 0 {name=l82 lab=reset}
 C {devices/lab_pin.sym} 20 850 0 1 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 20 820 0 1 {name=l84 lab=vss}
-T {MQDN: clears q straight from outn, 0.8 um tunes the lead of q fall that offsets the driver's low switching point} 60 800 0 0 0.2 0.2 {}
+T {MQDN: clears q from reset, a stage ahead of MQUP, 0.8 um tunes the lead of q fall that offsets the driver's low switching point} 60 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 700 0 0 {name=MQBUP
 L=0.35
 W=3
@@ -375,7 +375,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 670 0 1 {name=l85 lab=vdd}
-C {devices/lab_pin.sym} 1180 700 0 0 {name=l86 lab=reset_n}
+C {devices/lab_pin.sym} 1180 700 0 0 {name=l86 lab=qb_up_n}
 C {devices/lab_pin.sym} 1220 730 0 1 {name=l87 lab=qb}
 C {devices/lab_pin.sym} 1220 700 0 1 {name=l88 lab=vdd}
 T {MQBUP: matches MQUP} 1260 680 0 0 0.2 0.2 {}
@@ -392,7 +392,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 790 0 1 {name=l89 lab=qb}
-C {devices/lab_pin.sym} 1180 820 0 0 {name=l90 lab=outp}
+C {devices/lab_pin.sym} 1180 820 0 0 {name=l90 lab=set}
 C {devices/lab_pin.sym} 1220 850 0 1 {name=l91 lab=vss}
 C {devices/lab_pin.sym} 1220 820 0 1 {name=l92 lab=vss}
 T {MQBDN: matches MQDN} 1260 800 0 0 0.2 0.2 {}
@@ -464,6 +464,142 @@ C {devices/lab_pin.sym} 1180 1100 0 0 {name=l106 lab=q}
 C {devices/lab_pin.sym} 1220 1130 0 1 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 1220 1100 0 1 {name=l108 lab=vss}
 T {MKBN: matches MKN} 1260 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 400 0 0 {name=MSET2P
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3020 370 0 1 {name=l120 lab=vdd}
+C {devices/lab_pin.sym} 2980 400 0 0 {name=l121 lab=set_n}
+C {devices/lab_pin.sym} 3020 430 0 1 {name=l122 lab=set}
+C {devices/lab_pin.sym} 3020 400 0 1 {name=l123 lab=vdd}
+T {MSET2P: second buffer stage, so MQBDN and its held drain never load outp} 3060 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 520 0 0 {name=MSET2N
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3020 490 0 1 {name=l124 lab=set}
+C {devices/lab_pin.sym} 2980 520 0 0 {name=l125 lab=set_n}
+C {devices/lab_pin.sym} 3020 550 0 1 {name=l126 lab=vss}
+C {devices/lab_pin.sym} 3020 520 0 1 {name=l127 lab=vss}
+T {MSET2N: matches the first stage ratio} 3060 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 400 0 0 {name=MRES2P
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3620 370 0 1 {name=l128 lab=vdd}
+C {devices/lab_pin.sym} 3580 400 0 0 {name=l129 lab=reset_n}
+C {devices/lab_pin.sym} 3620 430 0 1 {name=l130 lab=reset}
+C {devices/lab_pin.sym} 3620 400 0 1 {name=l131 lab=vdd}
+T {MRES2P: matches MSET2P} 3660 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 520 0 0 {name=MRES2N
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3620 490 0 1 {name=l132 lab=reset}
+C {devices/lab_pin.sym} 3580 520 0 0 {name=l133 lab=reset_n}
+C {devices/lab_pin.sym} 3620 550 0 1 {name=l134 lab=vss}
+C {devices/lab_pin.sym} 3620 520 0 1 {name=l135 lab=vss}
+T {MRES2N: matches MSET2N} 3660 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 700 0 0 {name=MSET3P
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3020 670 0 1 {name=l136 lab=vdd}
+C {devices/lab_pin.sym} 2980 700 0 0 {name=l137 lab=set}
+C {devices/lab_pin.sym} 3020 730 0 1 {name=l138 lab=q_up_n}
+C {devices/lab_pin.sym} 3020 700 0 1 {name=l139 lab=vdd}
+T {MSET3P: third stage for MQUP, 2 um sets the dac skew near 10 ps at tt and under 20 ps at ss_cold} 3060 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 820 0 0 {name=MSET3N
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3020 790 0 1 {name=l140 lab=q_up_n}
+C {devices/lab_pin.sym} 2980 820 0 0 {name=l141 lab=set}
+C {devices/lab_pin.sym} 3020 850 0 1 {name=l142 lab=vss}
+C {devices/lab_pin.sym} 3020 820 0 1 {name=l143 lab=vss}
+T {MSET3N: pull-down of the third stage} 3060 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 700 0 0 {name=MRES3P
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3620 670 0 1 {name=l144 lab=vdd}
+C {devices/lab_pin.sym} 3580 700 0 0 {name=l145 lab=reset}
+C {devices/lab_pin.sym} 3620 730 0 1 {name=l146 lab=qb_up_n}
+C {devices/lab_pin.sym} 3620 700 0 1 {name=l147 lab=vdd}
+T {MRES3P: matches MSET3P} 3660 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 820 0 0 {name=MRES3N
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3620 790 0 1 {name=l148 lab=qb_up_n}
+C {devices/lab_pin.sym} 3580 820 0 0 {name=l149 lab=reset}
+C {devices/lab_pin.sym} 3620 850 0 1 {name=l150 lab=vss}
+C {devices/lab_pin.sym} 3620 820 0 1 {name=l151 lab=vss}
+T {MRES3N: matches MSET3N} 3660 800 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2400 700 0 0 {name=C_wq
 m=1
 value=5f
