@@ -2,7 +2,8 @@ Second integrator common-mode feedback loop gain
 .option num_threads=1
 .include int2_fixture.inc
 
-xdut xp xn dac dacb vcm op on fbp fbn cmc cmg ib2 vdd vss rudel_int2
+* The resonator ends at int1's virtual grounds, held here at vcm
+xdut xp xn dac dacb vcm op on fbp fbn cmc cmg ib2 vcm vcm vdd vss rudel_int2
 vclose_p fbp op 0
 vclose_n fbn on 0
 

@@ -14,38 +14,42 @@ rdrive nstep dac 500
 rdacb vcm dacb 500
 
 * second integrator with x1 at vcm and both C2 held at vcm through the loop-break ports
-xdut vcm vcm dac dacb vcm op on vcm vcm cmc cmc ib2 vdd vss rudel_int2
+* The resonator ends at int1's virtual grounds, held here at vcm.
+xdut vcm vcm dac dacb vcm op on vcm vcm cmc cmc ib2 vcm vcm vdd vss rudel_int2
 
 * hold the summing node at vcm, so its current is DAC2's alone
 vsum xdut.vgp 0 {vcm}
 
-* reference: one plain res_xhigh_po DAC2 of the same 1.9 MOhm, 20 units in series
+* reference: one plain res_xhigh_po DAC2 of the same 2.13 MOhm, 20 units in series
 vplain nplain 0 pwl(0 0 10n 0 10.1n {vref})
-xp1 nplain p1 vss sky130_fd_pr__res_xhigh_po_0p35 l=13.4
-xp2 p1 p2 vss sky130_fd_pr__res_xhigh_po_0p35 l=13.4
-xp3 p2 p3 vss sky130_fd_pr__res_xhigh_po_0p35 l=13.4
-xp4 p3 p4 vss sky130_fd_pr__res_xhigh_po_0p35 l=13.4
-xp5 p4 p5 vss sky130_fd_pr__res_xhigh_po_0p35 l=13.4
-xp6 p5 p6 vss sky130_fd_pr__res_xhigh_po_0p35 l=13.4
-xp7 p6 p7 vss sky130_fd_pr__res_xhigh_po_0p35 l=13.4
-xp8 p7 p8 vss sky130_fd_pr__res_xhigh_po_0p35 l=13.4
-xp9 p8 p9 vss sky130_fd_pr__res_xhigh_po_0p35 l=13.4
-xp10 p9 p10 vss sky130_fd_pr__res_xhigh_po_0p35 l=13.4
-xp11 p10 p11 vss sky130_fd_pr__res_xhigh_po_0p35 l=13.4
-xp12 p11 p12 vss sky130_fd_pr__res_xhigh_po_0p35 l=13.4
-xp13 p12 p13 vss sky130_fd_pr__res_xhigh_po_0p35 l=13.4
-xp14 p13 p14 vss sky130_fd_pr__res_xhigh_po_0p35 l=13.4
-xp15 p14 p15 vss sky130_fd_pr__res_xhigh_po_0p35 l=13.4
-xp16 p15 p16 vss sky130_fd_pr__res_xhigh_po_0p35 l=13.4
-xp17 p16 p17 vss sky130_fd_pr__res_xhigh_po_0p35 l=13.4
-xp18 p17 p18 vss sky130_fd_pr__res_xhigh_po_0p35 l=13.4
-xp19 p18 p19 vss sky130_fd_pr__res_xhigh_po_0p35 l=13.4
-xp20 p19 nvp vss sky130_fd_pr__res_xhigh_po_0p35 l=13.4
+xp1 nplain p1 vss sky130_fd_pr__res_xhigh_po_0p35 l=14.49
+xp2 p1 p2 vss sky130_fd_pr__res_xhigh_po_0p35 l=14.49
+xp3 p2 p3 vss sky130_fd_pr__res_xhigh_po_0p35 l=14.49
+xp4 p3 p4 vss sky130_fd_pr__res_xhigh_po_0p35 l=14.49
+xp5 p4 p5 vss sky130_fd_pr__res_xhigh_po_0p35 l=14.49
+xp6 p5 p6 vss sky130_fd_pr__res_xhigh_po_0p35 l=14.49
+xp7 p6 p7 vss sky130_fd_pr__res_xhigh_po_0p35 l=14.49
+xp8 p7 p8 vss sky130_fd_pr__res_xhigh_po_0p35 l=14.49
+xp9 p8 p9 vss sky130_fd_pr__res_xhigh_po_0p35 l=14.49
+xp10 p9 p10 vss sky130_fd_pr__res_xhigh_po_0p35 l=14.49
+xp11 p10 p11 vss sky130_fd_pr__res_xhigh_po_0p35 l=14.49
+xp12 p11 p12 vss sky130_fd_pr__res_xhigh_po_0p35 l=14.49
+xp13 p12 p13 vss sky130_fd_pr__res_xhigh_po_0p35 l=14.49
+xp14 p13 p14 vss sky130_fd_pr__res_xhigh_po_0p35 l=14.49
+xp15 p14 p15 vss sky130_fd_pr__res_xhigh_po_0p35 l=14.49
+xp16 p15 p16 vss sky130_fd_pr__res_xhigh_po_0p35 l=14.49
+xp17 p16 p17 vss sky130_fd_pr__res_xhigh_po_0p35 l=14.49
+xp18 p17 p18 vss sky130_fd_pr__res_xhigh_po_0p35 l=14.49
+xp19 p18 p19 vss sky130_fd_pr__res_xhigh_po_0p35 l=14.49
+xp20 p19 nvp vss sky130_fd_pr__res_xhigh_po_0p35 l=14.49
 vvp nvp 0 {vcm}
 
 .nodeset v(xdut.tp1)={vcm} v(xdut.tpm)={vcm} v(xdut.tp2)={vcm} v(xdut.tn1)={vcm}
 + v(xdut.tnm)={vcm} v(xdut.tn2)={vcm} v(xdut.r2p)={vcm} v(xdut.r2n)={vcm}
-
++ v(xdut.sn1)={vcm} v(xdut.sn2)={vcm} v(xdut.sn3)={vcm} v(xdut.sn4)={vcm} v(xdut.snm)={vcm}
++ v(xdut.sn5)={vcm} v(xdut.sn6)={vcm} v(xdut.sn7)={vcm} v(xdut.sn8)={vcm}
++ v(xdut.sp1)={vcm} v(xdut.sp2)={vcm} v(xdut.sp3)={vcm} v(xdut.sp4)={vcm} v(xdut.spm)={vcm}
++ v(xdut.sp5)={vcm} v(xdut.sp6)={vcm} v(xdut.sp7)={vcm} v(xdut.sp8)={vcm}
 .control
 set num_threads=1
 save i(vsum) i(vvp)

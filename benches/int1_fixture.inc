@@ -27,7 +27,9 @@ rdac ndac dac 2k
 * Load with the second integrator
 * Its summing nodes are inside the cell, so its DC loop closes from each
 * output back through its DAC2 network, and its DAC ports sit at vcm in AC.
-xnext op on dac2 dacb2 vcm op2 on2 op2 on2 cmc2 cmc2 ib2 vdd vss rudel_int2
+* Its resonator ends at vcm, so that the loop through both integrators stays
+* open like DAC1's, and the in-band gain is OTA1's own.
+xnext op on dac2 dacb2 vcm op2 on2 op2 on2 cmc2 cmc2 ib2 vcm vcm vdd vss rudel_int2
 rdac2 vcm dac2 2k
 rdacb2 vcm dacb2 2k
 lhold2_n on2 dac2 1e15

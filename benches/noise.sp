@@ -40,11 +40,17 @@ xdut iin idum dac vcm_dut op on op on cmc cmc ib1 vdd vss rudel_int1
 * Load with the second integrator
 * Its summing nodes are inside the cell, so its DC loop closes from each
 * output back through its DAC2 network, and its DAC ports sit at vcm in AC.
-xnext op on dac2 dacb2 vcm op2 on2 op2 on2 cmc2 cmc2 ib2 vdd vss rudel_int2
+xnext op on dac2 dacb2 vcm op2 on2 op2 on2 cmc2 cmc2 ib2 res_iin res_idum vdd vss rudel_int2
 rdac2 vcm dac2 2k
 rdacb2 vcm dacb2 2k
 lhold2_n on2 dac2 1e15
 lhold2_p op2 dacb2 1e15
+
+* End the resonator at vcm through meters
+* Like DAC1's, its loop through both integrators stays open here. Closed, it
+* holds x1 near zero below its resonance, and x1 no longer measures the input.
+vmeter_res_iin res_iin vcm 0
+vmeter_res_idum res_idum vcm 0
 
 * Add the arrays' thermal noise
 * res_xhigh_po makes no thermal noise in .noise. Each array gets a linear
@@ -57,16 +63,26 @@ rstand_dum nstand_dum 0 1.5meg
 vstand_dum nstand_dum 0 0
 fstand_dum vcm_dut idum vstand_dum 1
 
+* Load each input with its resonator T-network
+* A linear resistor of the T-network's output resistance with x2 held (the
+* input arm plus the x2 arm parallel to the shunt), measured below, gives
+* both its loading and its 4kT/R.
+rstand_res_iin iin vcm 10meg
+rstand_res_idum idum vcm 10meg
+
 .include int1_nodesets.inc
 .nodeset v(iin)={vcm} v(idum)={vcm} v(op)={vcm} v(on)={vcm} v(op2)={vcm} v(on2)={vcm}
 
 .control
 set num_threads=1
 save v(iin) v(idum) v(op) v(on) v(dac) v(vcm_dut) i(vdac) i(vmeter_vcm)
+save i(vmeter_res_iin) i(vmeter_res_idum)
 
-* Measure both arrays with 0.1 V across them
+* Measure both arrays with 0.1 V across them, and step the resonator's ends
 alter @vcal_p[dc]=0.1
 alter @vcal_n[dc]=0.1
+alter @vmeter_res_iin[dc]=0.1
+alter @vmeter_res_idum[dc]=0.1
 op
 let rdac_meas = (v(dac)-v(iin))/(-i(vdac))
 let rdum_meas = (v(vcm_dut)-v(idum))/i(vmeter_vcm)
@@ -78,8 +94,14 @@ set rdac = $&rdac_meas
 set rdum = $&rdum_meas
 alter rstand_dac = $rdac
 alter rstand_dum = $rdum
+let ires_iin_cal = i(vmeter_res_iin)
+let ires_idum_cal = i(vmeter_res_idum)
+set ires_iin_cal = $&ires_iin_cal
+set ires_idum_cal = $&ires_idum_cal
 alter @vcal_p[dc]=0
 alter @vcal_n[dc]=0
+alter @vmeter_res_iin[dc]=0
+alter @vmeter_res_idum[dc]=0
 
 * Check the operating point
 op
@@ -94,6 +116,18 @@ if vout_offset > 10m
   quit 1
 end
 
+* Measure each resonator T-network from the 0.1 V step at its end
+let rres_iin_meas = 0.1/(i(vmeter_res_iin) - $ires_iin_cal)
+let rres_idum_meas = 0.1/(i(vmeter_res_idum) - $ires_idum_cal)
+if rres_iin_meas < 3meg or rres_iin_meas > 40meg or rres_idum_meas < 3meg or rres_idum_meas > 40meg
+  echo "error: resonator measurement out of range: $&rres_iin_meas and $&rres_idum_meas ohm"
+  quit 1
+end
+set rres_iin = $&rres_iin_meas
+set rres_idum = $&rres_idum_meas
+alter rstand_res_iin = $rres_iin
+alter rstand_res_idum = $rres_idum
+
 * Take the spectra with each stand-in's share
 save all
 noise v(op,on) ifar dec 50 0.1 80k 1
@@ -103,6 +137,7 @@ let ratio = inoise_spectrum/onoise_spectrum
 let total = inoise_spectrum^2
 let dac = (onoise_rstand_dac*ratio)^2
 let dummy = (onoise_rstand_dum*ratio)^2
+let resonator = (onoise_rstand_res_iin*ratio)^2 + (onoise_rstand_res_idum*ratio)^2
 
 * Integrate to 80 kHz, holding the last density
 * ngspice's own integrated input noise scales each step's lower end by the
@@ -114,17 +149,64 @@ let fend = 80k - f[$&hi]
 let int_total = mean(df*(total[1,$&hi]+total[0,$&lo])/2)*length(df) + total[$&hi]*fend
 let int_dac = mean(df*(dac[1,$&hi]+dac[0,$&lo])/2)*length(df) + dac[$&hi]*fend
 let int_dummy = mean(df*(dummy[1,$&hi]+dummy[0,$&lo])/2)*length(df) + dummy[$&hi]*fend
+let int_res = mean(df*(resonator[1,$&hi]+resonator[0,$&lo])/2)*length(df) + resonator[$&hi]*fend
 
 let in_rms_pa = sqrt(int_total)*1e12
 let in_dac_pa = sqrt(int_dac)*1e12
 let in_dummy_pa = sqrt(int_dummy)*1e12
-let in_rest_pa = sqrt(int_total-int_dac-int_dummy)*1e12
+let in_res_pa = sqrt(int_res)*1e12
+let in_rest_pa = sqrt(int_total-int_dac-int_dummy-int_res)*1e12
 let rdac_kohm = $rdac/1e3
 let rdummy_kohm = $rdum/1e3
+let rres_iin_mohm = $rres_iin/1e6
+let rres_idum_mohm = $rres_idum/1e6
+
 echo "in_rms_pa = $&in_rms_pa"
-echo "in_rms_pa is a .noise estimate and includes the arrays' 4kT/R through linear stand-ins of $&rdac_kohm and $&rdummy_kohm kohm"
+echo "in_rms_pa is a .noise estimate and includes the arrays' and the resonator's 4kT/R through linear stand-ins of $&rdac_kohm kohm, $&rdummy_kohm kohm, $&rres_iin_mohm and $&rres_idum_mohm Mohm"
 echo "in_dac_pa = $&in_dac_pa"
 echo "in_dummy_pa = $&in_dummy_pa"
+echo "in_res_pa = $&in_res_pa"
 echo "in_rest_pa = $&in_rest_pa"
+
+* Find the resonance that the resonator closes around both integrators
+* M is the current that both T-networks return against the electrode current.
+* Closed into iin and idum, the loop peaks as 1/(1 - M) at sqrt(g) fs/(2 pi),
+* where M is in phase with the input. A feedback of the wrong sign gives no peak.
+ac dec 50 1k 1meg
+let returned = i(vmeter_res_iin) - i(vmeter_res_idum)
+let closed = mag(1/(1 - returned))
+let fa = real(frequency)
+let count = length(closed)
+let k = 1
+let kpeak = 0
+while k < count - 1
+  if closed[k] > closed[k-1] and closed[k] >= closed[k+1]
+    if kpeak = 0
+      let kpeak = k
+    end
+    if closed[k] > closed[kpeak]
+      let kpeak = k
+    end
+  end
+  let k = k + 1
+end
+if kpeak = 0
+  echo "error: no resonance in the loop that the resonator closes, so it is missing or of the wrong sign"
+  quit 1
+end
+
+* Interpolate the peak on a parabola in log frequency
+let ylo = ln(closed[kpeak-1])
+let ymid = ln(closed[kpeak])
+let yhi = ln(closed[kpeak+1])
+let step = ln(fa[kpeak+1]/fa[kpeak])
+let shift = 0.5*(ylo - yhi)/(ylo - 2*ymid + yhi)
+let fz = fa[kpeak]*exp(shift*step)
+let resonance_khz = fz/1e3
+let resonator_g = (2*pi*fz/10.24e6)^2
+let resonance_q = closed[kpeak]
+echo "resonance_khz = $&resonance_khz"
+echo "resonator_g = $&resonator_g"
+echo "resonance_peak = $&resonance_q"
 .endc
 .end

@@ -50,7 +50,7 @@ T {C2 0.75 pF, bottom plate on the driven side: x2 peak about 0.3 V at ff_hot an
 T {C2 0.75 pF, as C1} 170 2090 0 0 0.2 0.2 {}
 T {T arm Ra = 2 units} 970 2090 0 0 0.2 0.2 {}
 T {second unit} 1770 2090 0 0 0.2 0.2 {}
-T {T shunt 5.81k: Reff = 1.92 MOhm, a2/(a1 c1) = 2 so that ff_hot keeps 1.5} 2570 2090 0 0 0.2 0.2 {}
+T {T shunt 5.17k: Reff = 2.13 MOhm, a2/(a1 c1) = 1.8, centred with the resonator on the silicon spread} 2570 2090 0 0 0.2 0.2 {}
 T {T arm Rb = 2 units} 3370 2090 0 0 0.2 0.2 {}
 T {second unit} 170 2310 0 0 0.2 0.2 {}
 T {T arm Ra = 2 units} 970 2310 0 0 0.2 0.2 {}
@@ -67,6 +67,19 @@ T {route from the DAC driver} 3370 2750 0 0 0.2 0.2 {}
 T {route from the DAC driver} 170 2970 0 0 0.2 0.2 {}
 T {summing node} 970 2970 0 0 0.2 0.2 {}
 T {summing node} 1770 2970 0 0 0.2 0.2 {}
+T {Resonator into the first integrator} 40 3820 0 0 0.5 0.5 {}
+T {on feeds iin and op feeds idum, so x2 > 0 draws charge from x1: a resonator, not positive feedback} 40 3880 0 0 0.3 0.3 {}
+T {2 MOhm units of 0p35 x 271.2 um, the same unit in every arm so that the T ratio tracks} 40 3920 0 0 0.3 0.3 {}
+T {x2 arm from on, 5 units: 10M, so the T loads OTA2 with only 11.7 MOhm} 170 3990 0 0 0.2 0.2 {}
+T {second unit} 970 3990 0 0 0.2 0.2 {}
+T {shunt 2M to vcm: Reff = 10M + 10M + 10M x 10M/2M = 70 MOhm, g = 3.6e-4} 170 4210 0 0 0.2 0.2 {}
+T {arm into iin, 5 units: 4kT/R of 11.7 MOhm, 11 pA a side} 970 4210 0 0 0.2 0.2 {}
+T {second unit} 1770 4210 0 0 0.2 0.2 {}
+T {x2 arm from op, as R19 to R23} 970 4430 0 0 0.2 0.2 {}
+T {shunt, as R24} 970 4650 0 0 0.2 0.2 {}
+T {arm into idum, as R25 to R29} 1770 4650 0 0 0.2 0.2 {}
+T {route to int1 iin} 1770 4870 0 0 0.2 0.2 {}
+T {route to int1 idum} 2570 4870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 150 0 0 {name=M1 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 120 0 0 {name=l1 sig_type=std_logic lab=nb1}
 C {devices/lab_pin.sym} 80 150 0 1 {name=l2 sig_type=std_logic lab=vbn}
@@ -258,7 +271,7 @@ C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1700 2130 0 0 {name=R10 L=15.85 model=res
 C {devices/lab_pin.sym} 1700 2100 0 0 {name=l148 sig_type=std_logic lab=tp1}
 C {devices/lab_pin.sym} 1700 2160 0 0 {name=l149 sig_type=std_logic lab=tpm}
 C {devices/lab_pin.sym} 1680 2130 0 1 {name=l150 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 2500 2130 0 0 {name=R11 L=16.4 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 2500 2130 0 0 {name=R11 L=14.58 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2500 2100 0 0 {name=l151 sig_type=std_logic lab=tpm}
 C {devices/lab_pin.sym} 2500 2160 0 0 {name=l152 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 2480 2130 0 1 {name=l153 sig_type=std_logic lab=vss}
@@ -278,7 +291,7 @@ C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1700 2350 0 0 {name=R15 L=15.85 model=res
 C {devices/lab_pin.sym} 1700 2320 0 0 {name=l163 sig_type=std_logic lab=tn1}
 C {devices/lab_pin.sym} 1700 2380 0 0 {name=l164 sig_type=std_logic lab=tnm}
 C {devices/lab_pin.sym} 1680 2350 0 1 {name=l165 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 2500 2350 0 0 {name=R16 L=16.4 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 2500 2350 0 0 {name=R16 L=14.58 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2500 2320 0 0 {name=l166 sig_type=std_logic lab=tnm}
 C {devices/lab_pin.sym} 2500 2380 0 0 {name=l167 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 2480 2350 0 1 {name=l168 sig_type=std_logic lab=vss}
@@ -328,3 +341,99 @@ C {devices/ipin.sym} 100 3670 0 0 {name=p201 lab=cmg}
 C {devices/ipin.sym} 900 3670 0 0 {name=p202 lab=ib2}
 C {devices/iopin.sym} 1700 3670 0 0 {name=p203 lab=vdd}
 C {devices/iopin.sym} 2500 3670 0 0 {name=p204 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 4030 0 0 {name=R19 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 100 4000 0 0 {name=l205 sig_type=std_logic lab=on}
+C {devices/lab_pin.sym} 100 4060 0 0 {name=l206 sig_type=std_logic lab=sn1}
+C {devices/lab_pin.sym} 80 4030 0 1 {name=l207 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 4030 0 0 {name=R20 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 4000 0 0 {name=l208 sig_type=std_logic lab=sn1}
+C {devices/lab_pin.sym} 900 4060 0 0 {name=l209 sig_type=std_logic lab=sn2}
+C {devices/lab_pin.sym} 880 4030 0 1 {name=l210 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1700 4030 0 0 {name=R21 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1700 4000 0 0 {name=l211 sig_type=std_logic lab=sn2}
+C {devices/lab_pin.sym} 1700 4060 0 0 {name=l212 sig_type=std_logic lab=sn3}
+C {devices/lab_pin.sym} 1680 4030 0 1 {name=l213 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2500 4030 0 0 {name=R22 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2500 4000 0 0 {name=l214 sig_type=std_logic lab=sn3}
+C {devices/lab_pin.sym} 2500 4060 0 0 {name=l215 sig_type=std_logic lab=sn4}
+C {devices/lab_pin.sym} 2480 4030 0 1 {name=l216 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3300 4030 0 0 {name=R23 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3300 4000 0 0 {name=l217 sig_type=std_logic lab=sn4}
+C {devices/lab_pin.sym} 3300 4060 0 0 {name=l218 sig_type=std_logic lab=snm}
+C {devices/lab_pin.sym} 3280 4030 0 1 {name=l219 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 4250 0 0 {name=R24 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 100 4220 0 0 {name=l220 sig_type=std_logic lab=snm}
+C {devices/lab_pin.sym} 100 4280 0 0 {name=l221 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 80 4250 0 1 {name=l222 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 4250 0 0 {name=R25 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 4220 0 0 {name=l223 sig_type=std_logic lab=snm}
+C {devices/lab_pin.sym} 900 4280 0 0 {name=l224 sig_type=std_logic lab=sn5}
+C {devices/lab_pin.sym} 880 4250 0 1 {name=l225 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1700 4250 0 0 {name=R26 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1700 4220 0 0 {name=l226 sig_type=std_logic lab=sn5}
+C {devices/lab_pin.sym} 1700 4280 0 0 {name=l227 sig_type=std_logic lab=sn6}
+C {devices/lab_pin.sym} 1680 4250 0 1 {name=l228 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2500 4250 0 0 {name=R27 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2500 4220 0 0 {name=l229 sig_type=std_logic lab=sn6}
+C {devices/lab_pin.sym} 2500 4280 0 0 {name=l230 sig_type=std_logic lab=sn7}
+C {devices/lab_pin.sym} 2480 4250 0 1 {name=l231 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3300 4250 0 0 {name=R28 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3300 4220 0 0 {name=l232 sig_type=std_logic lab=sn7}
+C {devices/lab_pin.sym} 3300 4280 0 0 {name=l233 sig_type=std_logic lab=sn8}
+C {devices/lab_pin.sym} 3280 4250 0 1 {name=l234 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 4470 0 0 {name=R29 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 100 4440 0 0 {name=l235 sig_type=std_logic lab=sn8}
+C {devices/lab_pin.sym} 100 4500 0 0 {name=l236 sig_type=std_logic lab=res_iin}
+C {devices/lab_pin.sym} 80 4470 0 1 {name=l237 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 4470 0 0 {name=R30 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 4440 0 0 {name=l238 sig_type=std_logic lab=op}
+C {devices/lab_pin.sym} 900 4500 0 0 {name=l239 sig_type=std_logic lab=sp1}
+C {devices/lab_pin.sym} 880 4470 0 1 {name=l240 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1700 4470 0 0 {name=R31 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1700 4440 0 0 {name=l241 sig_type=std_logic lab=sp1}
+C {devices/lab_pin.sym} 1700 4500 0 0 {name=l242 sig_type=std_logic lab=sp2}
+C {devices/lab_pin.sym} 1680 4470 0 1 {name=l243 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2500 4470 0 0 {name=R32 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2500 4440 0 0 {name=l244 sig_type=std_logic lab=sp2}
+C {devices/lab_pin.sym} 2500 4500 0 0 {name=l245 sig_type=std_logic lab=sp3}
+C {devices/lab_pin.sym} 2480 4470 0 1 {name=l246 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3300 4470 0 0 {name=R33 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3300 4440 0 0 {name=l247 sig_type=std_logic lab=sp3}
+C {devices/lab_pin.sym} 3300 4500 0 0 {name=l248 sig_type=std_logic lab=sp4}
+C {devices/lab_pin.sym} 3280 4470 0 1 {name=l249 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 4690 0 0 {name=R34 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 100 4660 0 0 {name=l250 sig_type=std_logic lab=sp4}
+C {devices/lab_pin.sym} 100 4720 0 0 {name=l251 sig_type=std_logic lab=spm}
+C {devices/lab_pin.sym} 80 4690 0 1 {name=l252 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 4690 0 0 {name=R35 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 4660 0 0 {name=l253 sig_type=std_logic lab=spm}
+C {devices/lab_pin.sym} 900 4720 0 0 {name=l254 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 880 4690 0 1 {name=l255 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1700 4690 0 0 {name=R36 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1700 4660 0 0 {name=l256 sig_type=std_logic lab=spm}
+C {devices/lab_pin.sym} 1700 4720 0 0 {name=l257 sig_type=std_logic lab=sp5}
+C {devices/lab_pin.sym} 1680 4690 0 1 {name=l258 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2500 4690 0 0 {name=R37 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2500 4660 0 0 {name=l259 sig_type=std_logic lab=sp5}
+C {devices/lab_pin.sym} 2500 4720 0 0 {name=l260 sig_type=std_logic lab=sp6}
+C {devices/lab_pin.sym} 2480 4690 0 1 {name=l261 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3300 4690 0 0 {name=R38 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3300 4660 0 0 {name=l262 sig_type=std_logic lab=sp6}
+C {devices/lab_pin.sym} 3300 4720 0 0 {name=l263 sig_type=std_logic lab=sp7}
+C {devices/lab_pin.sym} 3280 4690 0 1 {name=l264 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 4910 0 0 {name=R39 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 100 4880 0 0 {name=l265 sig_type=std_logic lab=sp7}
+C {devices/lab_pin.sym} 100 4940 0 0 {name=l266 sig_type=std_logic lab=sp8}
+C {devices/lab_pin.sym} 80 4910 0 1 {name=l267 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 4910 0 0 {name=R40 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 4880 0 0 {name=l268 sig_type=std_logic lab=sp8}
+C {devices/lab_pin.sym} 900 4940 0 0 {name=l269 sig_type=std_logic lab=res_idum}
+C {devices/lab_pin.sym} 880 4910 0 1 {name=l270 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1700 4910 0 0 {name=C_wrin m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1700 4880 0 0 {name=l271 sig_type=std_logic lab=res_iin}
+C {devices/lab_pin.sym} 1700 4940 0 0 {name=l272 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 2500 4910 0 0 {name=C_wrdum m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2500 4880 0 0 {name=l273 sig_type=std_logic lab=res_idum}
+C {devices/lab_pin.sym} 2500 4940 0 0 {name=l274 sig_type=std_logic lab=vss}
+C {devices/iopin.sym} 3300 4910 0 0 {name=p275 lab=res_iin}
+C {devices/iopin.sym} 100 5130 0 0 {name=p276 lab=res_idum}

@@ -45,6 +45,12 @@ T {cmg} -125 136 0 0 0.2 0.2 {}
 B 5 -152.5 157.5 -147.5 162.5 {name=ib2 dir=in}
 L 7 -150 160 -130 160 {}
 T {ib2} -125 156 0 0 0.2 0.2 {}
+B 5 147.5 97.5 152.5 102.5 {name=res_iin dir=inout}
+L 7 130 100 150 100 {}
+T {res_iin} 125 96 0 1 0.2 0.2 {}
+B 5 147.5 117.5 152.5 122.5 {name=res_idum dir=inout}
+L 7 130 120 150 120 {}
+T {res_idum} 125 116 0 1 0.2 0.2 {}
 B 5 147.5 57.5 152.5 62.5 {name=vdd dir=inout}
 L 7 130 60 150 60 {}
 T {vdd} 125 56 0 1 0.2 0.2 {}

@@ -2,7 +2,7 @@
 
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -10,10 +10,12 @@ BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
 NOMINAL_TEMP_C = 27.0
 
-# Silicon res_xhigh_po rises 6.5 % from 27 C to 0 C. ngspice drops this
-# coefficient, so it is applied here and extrapolated linearly to 85 C.
-XHIGH_RISE_AT_0C = 0.065
-XHIGH_TEMPCO = -XHIGH_RISE_AT_0C / NOMINAL_TEMP_C
+# Body temperature coefficient of res_xhigh_po in the kit's combined model card
+# ngspice drops it on the behavioural body, so every simulation sees the 27 C
+# value, and the silicon factor is applied here by hand.
+XHIGH_TC1 = -2.47e-3
+XHIGH_TC2 = 2.7e-6
+XHIGH_TNOM_C = 25.0
 
 
 @dataclass(frozen=True)
@@ -57,7 +59,10 @@ class Design:
     cint: float = 5e-12
     r2: float = 100e3
     c2: float = 0.75e-12
-    loop_ratio: float = 2.0
+    loop_ratio: float = 1.8
+    resonator_x2_arm: float = 10e6
+    resonator_shunt: float = 2e6
+    resonator_input_arm: float = 10e6
     arm: float = 100e3
     c_gs: float = 1e-12
     gbw_factor: float = 10.0
@@ -66,6 +71,8 @@ class Design:
     later_stages: float = 5e-12
     input_max: float = 1e-6
     overload: float = 0.8
+    sndr_min: float = 70.0
+    ideal_margin: float = 2.0
 
     @property
     def osr(self):
@@ -77,6 +84,20 @@ class Design:
 
     def cp(self, electrode=ELECTRODE):
         return electrode.c_input + self.c_gs
+
+    @property
+    def resonator_reff(self):
+        return t_network_reff(self.resonator_x2_arm, self.resonator_input_arm,
+                              self.resonator_shunt)
+
+    @property
+    def resonator(self):
+        return resonator_coefficient(self.resonator_reff, self.cint, self.r2, self.c2, self.fs)
+
+    @property
+    def resonator_noise_resistance(self):
+        return t_network_noise_resistance(self.resonator_x2_arm, self.resonator_input_arm,
+                                          self.resonator_shunt)
 
 
 DESIGN = Design()
@@ -97,11 +118,19 @@ def resistor_noise(r_ohm, temp_c):
     return math.sqrt(4 * BOLTZMANN * (temp_c + ZERO_CELSIUS) / r_ohm)
 
 
+def xhigh_temperature_factor(temp_c):
+    """Silicon res_xhigh_po body at temp_c against its value at 27 C."""
+    def body(temp):
+        delta = temp - XHIGH_TNOM_C
+        return 1 + XHIGH_TC1 * delta + XHIGH_TC2 * delta**2
+    return body(temp_c) / body(NOMINAL_TEMP_C)
+
+
 def xhigh_resistance(nominal_ohm, corner, silicon=True):
     """res_xhigh_po value at a corner; silicon adds the temperature coefficient."""
     value = nominal_ohm * corner.res_factor
     if silicon:
-        value *= 1 + XHIGH_TEMPCO * (corner.temp_c - NOMINAL_TEMP_C)
+        value *= xhigh_temperature_factor(corner.temp_c)
     return value
 
 
@@ -131,6 +160,31 @@ def corner_loop_ratio(ratio, corner, silicon=True):
     """a2/(a1 c1) at a corner; it goes as RDAC1 Cint R2/RDAC2, so as R C."""
     resistance = xhigh_resistance(1.0, corner, silicon)
     return ratio * resistance * corner.cap_factor
+
+
+def corner_resonator(resonator, corner, silicon=True):
+    """Resonator coefficient at a corner; it goes as 1/(Rres Cint R2 C2), so as 1/(R C)^2."""
+    rc = xhigh_resistance(1.0, corner, silicon) * corner.cap_factor
+    return resonator / rc**2
+
+
+def resonator_coefficient(reff_ohm, cint, r2_ohm, c2, fs):
+    """Resonator g in the loop's own units, x1 += u - v - g x2 a clock with a1 = c1 = 1.
+
+    Each T-network carries x2/(2 Reff) into one input of the first integrator,
+    with opposite signs at iin and idum, so x1 moves by x2/(Reff Cint) a second.
+    """
+    return 1 / (reff_ohm * cint * r2_ohm * c2 * fs**2)
+
+
+def resonator_resistance(resonator, cint, r2_ohm, c2, fs):
+    """Effective resistance of each resonator T-network for a coefficient g."""
+    return 1 / (resonator * cint * r2_ohm * c2 * fs**2)
+
+
+def t_network_noise_resistance(driven_arm, output_arm, shunt):
+    """Resistance whose 4kT/R the T-network injects at its output with its driven end held."""
+    return output_arm + driven_arm * shunt / (driven_arm + shunt)
 
 
 def t_network_shunt(reff, arm_a, arm_b):
@@ -172,6 +226,7 @@ class NoiseBudget:
     ota_thermal: float
     ota_flicker: float
     later_stages: float
+    resonator: float = 0.0
 
     @property
     def total(self):
@@ -179,6 +234,7 @@ class NoiseBudget:
 
     def terms(self):
         return {"DAC1 array": self.dac1, "dummy array": self.dummy,
+                "resonator": self.resonator,
                 "OTA1 thermal": self.ota_thermal, "OTA1 flicker": self.ota_flicker,
                 "later stages": self.later_stages}
 
@@ -194,6 +250,10 @@ def input_noise(corner, design=DESIGN, electrode=ELECTRODE, silicon=True, points
     dac1 = resistor_noise(rdac1, corner.temp_c) * math.sqrt(bandwidth)
     dummy = resistor_noise(rdummy, corner.temp_c) * math.sqrt(bandwidth)
 
+    # resonator, one T-network into each input
+    rresonator = xhigh_resistance(design.resonator_noise_resistance, corner, silicon)
+    resonator = resistor_noise(rresonator, corner.temp_c) * math.sqrt(2 * bandwidth)
+
     # OTA1 through the input admittance, integrated on a log grid
     freq = np.geomspace(design.band_low, design.band_high, points)
     gain = np.abs(input_admittance(freq, rdac1, cint, design, electrode))**2
@@ -202,21 +262,46 @@ def input_noise(corner, design=DESIGN, electrode=ELECTRODE, silicon=True, points
     ota_thermal = math.sqrt(np.trapezoid(thermal, freq))
     ota_flicker = math.sqrt(np.trapezoid(flicker, freq))
 
-    return NoiseBudget(dac1, dummy, ota_thermal, ota_flicker, design.later_stages)
+    return NoiseBudget(dac1, dummy, ota_thermal, ota_flicker, design.later_stages, resonator)
 
 
 # Ideal loop
 
-def ideal_loop(u, a2, a1=1.0, c1=1.0):
+def loop_propagator(a1=1.0, c1=1.0, resonator=0.0):
+    """Exact state map of the continuous-time loop over one clock.
+
+    Returns (transition, drive) with state[n+1] = transition @ state[n] +
+    drive @ (a1 (u - v), -a2 v), for inputs held over the clock (NRZ).
+    Inside a clock x1' = a1 (u - v) - (g/c1) x2 and x2' = c1 x1 - a2 v, so
+    the states turn at sqrt(g) radians a clock.
+    """
+    if resonator < 0:
+        raise ValueError(f"a resonator needs g >= 0, got {resonator}")
+    angle = math.sqrt(resonator)
+    leak = resonator / c1
+    # sin(w)/w and (1 - cos(w))/w^2, written to stay exact as w goes to 0
+    sine = math.sin(angle) / angle if angle else 1.0
+    half = 2 * math.sin(angle / 2)**2 / angle**2 if angle else 0.5
+    cosine = math.cos(angle)
+    transition = np.array([[cosine, -leak * sine], [c1 * sine, cosine]])
+    drive = np.array([[sine, -leak * half], [c1 * half, sine]])
+    return transition, drive
+
+
+def ideal_loop(u, a2, a1=1.0, c1=1.0, resonator=0.0):
     """CT second-order CIFB loop with an NRZ DAC, sampled once a clock.
 
     x1 integrates a1 (u - v) over the clock, x2 integrates c1 x1 and takes a2 v,
-    and v = sign(x2) at the clock edge. With a1 = c1 = 1 and a2 = 1.5 the noise
+    and v = sign(x2) at the clock edge. The resonator feeds g x2 back into x1
+    (g in units of a1 = c1 = 1). With a1 = c1 = 1, a2 = 1.5 and g = 0 the noise
     transfer function is exactly (1 - 1/z)^2.
     """
     samples = np.asarray(u, dtype=float)
     if samples.ndim != 1 or samples.size == 0:
         raise ValueError("input must be a non-empty 1-D sequence")
+    transition, drive = loop_propagator(a1, c1, resonator)
+    (t11, t12), (t21, t22) = transition.tolist()
+    (d11, d12), (d21, d22) = drive.tolist()
     bits = np.empty(samples.size)
     x1_trace = np.empty(samples.size)
     x2_trace = np.empty(samples.size)
@@ -228,8 +313,9 @@ def ideal_loop(u, a2, a1=1.0, c1=1.0):
         x1_trace[n] = x1
         x2_trace[n] = x2
         step = a1 * (value - v)
-        x2 += c1 * (x1 + 0.5 * step) - a2 * v
-        x1 += step
+        feedback = -a2 * v
+        x1, x2 = (t11 * x1 + t12 * x2 + d11 * step + d12 * feedback,
+                  t21 * x1 + t22 * x2 + d21 * step + d22 * feedback)
     return bits, x1_trace, x2_trace
 
 
@@ -244,18 +330,20 @@ def sqnr_db(bits, tone_bin, band_bin, guard=SIGNAL_GUARD_BINS):
     return 10 * math.log10(signal / spectrum[noise_bins].sum())
 
 
-def ideal_loop_sqnr(a2, dbfs, tone_bin, clocks=SWEEP_CLOCKS, osr=64):
+def ideal_loop_sqnr(a2, dbfs, tone_bin, clocks=SWEEP_CLOCKS, osr=64, resonator=0.0):
     amplitude = 10 ** (dbfs / 20)
     u = amplitude * np.sin(2 * np.pi * tone_bin * np.arange(clocks) / clocks)
-    bits, _, _ = ideal_loop(u, a2)
+    bits, _, _ = ideal_loop(u, a2, resonator=resonator)
     return sqnr_db(bits, tone_bin, int(clocks / (2 * osr)))
 
 
-def sqnr_sweep(a2, dbfs=SWEEP_DBFS, tone_bins=SWEEP_TONE_BINS, clocks=SWEEP_CLOCKS, osr=64):
+def sqnr_sweep(a2, dbfs=SWEEP_DBFS, tone_bins=SWEEP_TONE_BINS, clocks=SWEEP_CLOCKS, osr=64,
+               resonator=0.0):
     """SQNR against amplitude, noise power averaged over the tones."""
     result = []
     for level in dbfs:
-        noise = [10 ** (-ideal_loop_sqnr(a2, level, k, clocks, osr) / 10) for k in tone_bins]
+        noise = [10 ** (-ideal_loop_sqnr(a2, level, k, clocks, osr, resonator) / 10)
+                 for k in tone_bins]
         result.append((float(level), -10 * math.log10(sum(noise) / len(noise))))
     return result
 
@@ -277,7 +365,30 @@ def state_swing(level, design=DESIGN, clocks=4096, settle=256):
     """Peak differential x1 and x2 in volts for a DC input at level of full scale."""
     a1 = a1_coefficient(design.rdac1, design.cint, design.fs)
     c1 = c1_coefficient(design.r2, design.c2, design.fs)
-    _, x1, x2 = ideal_loop(np.full(clocks, level), design.loop_ratio * a1 * c1, a1, c1)
+    _, x1, x2 = ideal_loop(np.full(clocks, level), design.loop_ratio * a1 * c1, a1, c1,
+                           design.resonator)
+    unit = design.vref - design.vcm
+    return unit * np.abs(x1[settle:]).max(), unit * np.abs(x2[settle:]).max()
+
+
+def corner_design(corner, design=DESIGN, silicon=False):
+    """The design with every res_xhigh_po value and capacitor at a corner."""
+    resistance = xhigh_resistance(1.0, corner, silicon)
+    capacitance = corner.cap_factor
+    return replace(design, rdac1=design.rdac1 * resistance, r2=design.r2 * resistance,
+                   cint=design.cint * capacitance, c2=design.c2 * capacitance,
+                   loop_ratio=corner_loop_ratio(design.loop_ratio, corner, silicon),
+                   resonator_x2_arm=design.resonator_x2_arm * resistance,
+                   resonator_shunt=design.resonator_shunt * resistance,
+                   resonator_input_arm=design.resonator_input_arm * resistance)
+
+
+def level_step_swing(design=DESIGN, level=0.5, clocks=250, settle=10):
+    """Peak differential x1 and x2 in volts over the mod bench's levels, -level then +level."""
+    a1 = a1_coefficient(design.rdac1, design.cint, design.fs)
+    c1 = c1_coefficient(design.r2, design.c2, design.fs)
+    u = np.r_[np.full(clocks, -level), np.full(clocks, level)]
+    _, x1, x2 = ideal_loop(u, design.loop_ratio * a1 * c1, a1, c1, design.resonator)
     unit = design.vref - design.vcm
     return unit * np.abs(x1[settle:]).max(), unit * np.abs(x2[settle:]).max()
 
@@ -324,6 +435,13 @@ def main():
     print(_row("a2/(a1 c1)", [f"{a2 / (a1 * c1):.3f}"]))
     print(_row("T-network arms", [f"{design.arm / 1e3:.1f}"], "kOhm each"))
     print(_row("T-network shunt to vcm", [f"{shunt / 1e3:.3f}"], "kOhm"))
+    print(_row("resonator T, arm from x2", [f"{design.resonator_x2_arm / 1e6:.2f}"], "MOhm"))
+    print(_row("resonator T, shunt to vcm", [f"{design.resonator_shunt / 1e6:.2f}"], "MOhm"))
+    print(_row("resonator T, arm into iin", [f"{design.resonator_input_arm / 1e6:.2f}"], "MOhm"))
+    print(_row("resonator T effective", [f"{design.resonator_reff / 1e6:.2f}"], "MOhm"))
+    print(_row("resonator T noise resistance", [f"{design.resonator_noise_resistance / 1e6:.2f}"],
+               "MOhm"))
+    print(_row("g = 1/(Rres Cint R2 C2 fs^2)", [f"{design.resonator:.3e}"]))
     print(_row("Cp (5 pF input, Cgs)", [f"{cp * 1e12:.2f}"], "pF"))
     print(_row("OTA1 GBW required", [f"{gbw / 1e6:.2f}"], "MHz"))
     print(_row("OTA1 en, flicker corner", [f"{design.ota_en * 1e9:.1f}",
@@ -339,6 +457,14 @@ def main():
     for level in (0.5, -0.5, 0.8):
         x1_peak, x2_peak = state_swing(level, design)
         print(_row(f"{level:+.1f}", [f"{x1_peak * 1e3:.1f}", f"{x2_peak * 1e3:.1f}"], "mV"))
+
+    # the mod bench's levels at each corner's simulated values
+    print()
+    print("State swing over the mod bench's -0.5 and +0.5 levels, as simulated")
+    print(_row("", [corner.name for corner in CORNERS]))
+    swings = [level_step_swing(corner_design(corner, design)) for corner in CORNERS]
+    print(_row("x1 peak", [f"{x1_peak * 1e3:.1f}" for x1_peak, _ in swings], "mV"))
+    print(_row("x2 peak", [f"{x2_peak * 1e3:.1f}" for _, x2_peak in swings], "mV"))
 
     # full scale and overload per corner
     print()
@@ -380,25 +506,50 @@ def main():
     print(f"Ideal loop, {SWEEP_CLOCKS} clocks, Hann window, tones at bins "
           f"{SWEEP_TONE_BINS[0]} and {SWEEP_TONE_BINS[1]}")
     sweeps = {}
-    for ratio in (1.0, 1.5, design.loop_ratio):
-        sweeps[ratio] = sqnr_sweep(ratio)
-        level, value = peak(sweeps[ratio])
-        print(_row(f"peak SQNR, a2/(a1 c1) = {ratio:g}", [f"{value:.1f}", f"{level:.1f}"], "dB at dBFS"))
+
+    def sweep(ratio, resonator):
+        key = (round(ratio, 9), round(resonator, 15))
+        if key not in sweeps:
+            sweeps[key] = sqnr_sweep(ratio, resonator=resonator)
+        return sweeps[key]
+
+    for ratio, resonator in ((1.5, 0.0), (design.loop_ratio, 0.0),
+                             (design.loop_ratio, design.resonator)):
+        level, value = peak(sweep(ratio, resonator))
+        print(_row(f"peak SQNR, r = {ratio:g}, g = {resonator:.2e}",
+                   [f"{value:.1f}", f"{level:.1f}"], "dB at dBFS"))
         sys.stdout.flush()
 
-    # the loop ratio follows the absolute R C of each corner
+    # the loop ratio follows R C and the resonator 1/(R C)^2 at each corner
     print()
-    print("Loop ratio a2/(a1 c1) per corner")
+    print("Loop ratio r = a2/(a1 c1) and resonator g per corner")
     print(_row("", [corner.name for corner in CORNERS]))
     ratios = {}
+    resonators = {}
     for label, silicon in (("silicon", True), ("as simulated", False)):
         ratios[label] = [corner_loop_ratio(design.loop_ratio, corner, silicon) for corner in CORNERS]
-        print(_row(f"ratio, {label}", [f"{value:.3f}" for value in ratios[label]]))
-        for ratio in ratios[label]:
-            if ratio not in sweeps:
-                sweeps[ratio] = sqnr_sweep(ratio)
-        print(_row(f"peak SQNR, {label}", [f"{peak(sweeps[value])[1]:.1f}"
-                                           for value in ratios[label]], "dB"))
+        resonators[label] = [corner_resonator(design.resonator, corner, silicon) for corner in CORNERS]
+        print(_row(f"r, {label}", [f"{value:.3f}" for value in ratios[label]]))
+        print(_row(f"g, {label}", [f"{value * 1e4:.2f}" for value in resonators[label]], "x 1e-4"))
+        plain = [peak(sweep(ratio, 0.0))[1] for ratio in ratios[label]]
+        print(_row(f"peak SQNR, {label}, g = 0", [f"{value:.1f}" for value in plain], "dB"))
+        closed = [peak(sweep(ratio, resonator))[1]
+                  for ratio, resonator in zip(ratios[label], resonators[label])]
+        print(_row(f"peak SQNR, {label}", [f"{value:.1f}" for value in closed], "dB"))
+        for corner, value in zip(CORNERS, closed):
+            if value < design.sndr_min + design.ideal_margin:
+                failures.append(f"ideal peak SQNR {value:.1f} dB {label} at {corner.name} leaves "
+                                f"less than {design.ideal_margin:g} dB over {design.sndr_min:g} dB")
+        sys.stdout.flush()
+
+    # centre the nominal ratio on the silicon spread
+    print()
+    print("Peak SQNR in silicon against the nominal ratio, with the resonator")
+    print(_row("nominal r", [corner.name for corner in CORNERS] + ["worst"]))
+    for nominal in (1.6, 1.8, 2.0, 2.2):
+        values = [peak(sweep(corner_loop_ratio(nominal, corner),
+                             corner_resonator(design.resonator, corner)))[1] for corner in CORNERS]
+        print(_row(f"{nominal:g}", [f"{value:.1f}" for value in values + [min(values)]], "dB"))
         sys.stdout.flush()
 
     # SNDR left by the noise budget
@@ -408,9 +559,9 @@ def main():
     rows = {"silicon": (ifs_chip, budgets), "as simulated": (ifs_sim, simulated)}
     for label, (scales, noises) in rows.items():
         values = []
-        for scale, budget, ratio in zip(scales, noises, ratios[label]):
+        for scale, budget, ratio, resonator in zip(scales, noises, ratios[label], resonators[label]):
             values.append(max(sndr_with_noise(sqnr, level, scale, budget.total)
-                              for level, sqnr in sweeps[ratio]))
+                              for level, sqnr in sweep(ratio, resonator)))
         print(_row(f"SNDR, {label}", [f"{value:.1f}" for value in values], "dB"))
 
     for failure in failures:

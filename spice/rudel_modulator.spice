@@ -5,8 +5,8 @@
 * first integrator, loop and CMFB closed here
 xint1 iin idum dac vcm x1p x1n x1p x1n cm1 cm1 ib1 vdd vss rudel_int1
 
-* second integrator with DAC2
-xint2 x1p x1n dac dacb vcm x2p x2n x2p x2n cm2 cm2 ib2 vdd vss rudel_int2
+* second integrator with DAC2, and the resonator from x2 back into iin and idum
+xint2 x1p x1n dac dacb vcm x2p x2n x2p x2n cm2 cm2 ib2 iin idum vdd vss rudel_int2
 
 * quantizer and DAC drive
 xcomp x2p x2n clk dout doutb vdd vss rudel_comparator

@@ -69,12 +69,53 @@ def test_rdac2_sets_the_loop_ratio():
     assert a2 / (a1 * c1) == pytest.approx(1.5)
 
 
+def test_xhigh_temperature_factor_of_the_kit_card():
+    # (1 + tc1 (T - 25) + tc2 (T - 25)^2) against the same at 27 C, by hand
+    assert budget.xhigh_temperature_factor(27) == pytest.approx(1.0)
+    assert budget.xhigh_temperature_factor(0) == pytest.approx(1.0634375 / 0.9950708, rel=1e-6)
+    assert budget.xhigh_temperature_factor(85) == pytest.approx(0.86152 / 0.9950708, rel=1e-6)
+    assert budget.xhigh_temperature_factor(0) == pytest.approx(1.069, abs=1e-3)
+    assert budget.xhigh_temperature_factor(85) == pytest.approx(0.866, abs=1e-3)
+
+
 def test_loop_ratio_follows_the_corner_rc():
     ratio = budget.corner_loop_ratio(2.0, corner("ff_hot"), silicon=False)
     assert ratio == pytest.approx(2.0 * 0.85 * 0.885)
     assert budget.corner_loop_ratio(2.0, corner("tt")) == pytest.approx(2.0)
     cold = budget.corner_loop_ratio(2.0, corner("ss_cold"))
-    assert cold == pytest.approx(2.0 * 1.15 * 1.065 * 1.115)
+    assert cold == pytest.approx(2.0 * 1.15 * 1.0687 * 1.115, rel=1e-4)
+    hot = budget.corner_loop_ratio(2.0, corner("ff_hot"))
+    assert hot == pytest.approx(1.30, abs=0.01)
+    assert cold == pytest.approx(2.74, abs=0.01)
+
+
+def test_resonator_follows_the_inverse_square_of_the_corner_rc():
+    hot = budget.corner_resonator(4e-4, corner("ff_hot"))
+    assert hot == pytest.approx(4e-4 / (0.85 * 0.86579 * 0.885)**2, rel=1e-4)
+    assert hot == pytest.approx(9.43e-4, rel=2e-3)
+    cold = budget.corner_resonator(4e-4, corner("ss_cold"), silicon=False)
+    assert cold == pytest.approx(4e-4 / (1.15 * 1.115)**2)
+    assert budget.corner_resonator(4e-4, corner("tt")) == pytest.approx(4e-4)
+
+
+def test_resonator_resistance_for_a_coefficient():
+    # T^2/(g Cint R2 C2) = (97.66 ns)^2/(4e-4 x 5 pF x 100 kOhm x 0.75 pF)
+    reff = budget.resonator_resistance(4e-4, 5e-12, 100e3, 0.75e-12, 10.24e6)
+    assert reff == pytest.approx(63.58e6, rel=1e-3)
+    g = budget.resonator_coefficient(reff, 5e-12, 100e3, 0.75e-12, 10.24e6)
+    assert g == pytest.approx(4e-4)
+
+
+def test_resonator_of_the_design():
+    assert DESIGN.resonator_reff == pytest.approx(10e6 + 10e6 + 10e6 * 10e6 / 2e6)
+    assert DESIGN.resonator == pytest.approx(3.633e-4, rel=1e-3)
+    assert DESIGN.resonator_noise_resistance == pytest.approx(10e6 + 10e6 / 6)
+
+
+def test_t_network_noise_resistance_with_the_driven_end_held():
+    assert budget.t_network_noise_resistance(5e6, 10e6, 1e6) == pytest.approx(10e6 + 5e6 / 6)
+    assert budget.t_network_noise_resistance(1e6, 10e6, 5e6) == pytest.approx(10e6 + 5e6 / 6)
+    assert budget.t_network_noise_resistance(5e6, 1e6, 1e6) == pytest.approx(1e6 + 5e6 / 6)
 
 
 def test_t_network_round_trip():
@@ -87,7 +128,7 @@ def test_t_network_round_trip():
 
 def test_full_scale_leaves_headroom_at_res_high_and_cold():
     rdac1 = budget.xhigh_resistance(DESIGN.rdac1, corner("ss_cold"))
-    assert rdac1 == pytest.approx(375e3 * 1.15 * 1.065)
+    assert rdac1 == pytest.approx(375e3 * 1.15 * 1.0687, rel=1e-4)
     ifs = budget.full_scale(rdac1, DESIGN.vref, DESIGN.vcm)
     assert DESIGN.input_max / ifs <= DESIGN.overload
     simulated = budget.xhigh_resistance(DESIGN.rdac1, corner("ss_cold"), silicon=False)
@@ -97,8 +138,25 @@ def test_full_scale_leaves_headroom_at_res_high_and_cold():
 def test_x2_swing_at_half_and_most_of_full_scale():
     _, x2_half = budget.state_swing(0.5)
     _, x2_most = budget.state_swing(0.8)
-    assert 0.09 < x2_half < 0.16
-    assert 0.13 < x2_most < 0.22
+    assert 0.12 < x2_half < 0.18
+    assert 0.18 < x2_most < 0.27
+
+
+def test_corner_design_scales_the_ratio_and_the_resonator():
+    hot = budget.corner_design(corner("ff_hot"))
+    assert hot.loop_ratio == pytest.approx(1.8 * 0.85 * 0.885)
+    assert hot.resonator == pytest.approx(DESIGN.resonator / (0.85 * 0.885)**2)
+    cold = budget.corner_design(corner("ss_cold"), silicon=True)
+    assert cold.resonator == pytest.approx(budget.corner_resonator(DESIGN.resonator,
+                                                                   corner("ss_cold")))
+    assert cold.rdac1 == pytest.approx(budget.xhigh_resistance(DESIGN.rdac1, corner("ss_cold")))
+
+
+def test_x2_swing_over_the_levels_grows_at_fast_and_hot():
+    swings = {item.name: budget.level_step_swing(budget.corner_design(item)) for item in CORNERS}
+    assert swings["ss_cold"][1] < swings["tt"][1] < swings["ff_hot"][1]
+    assert 0.10 < swings["tt"][1] < 0.16
+    assert 0.25 < swings["ff_hot"][1] < 0.36
 
 
 # Input noise
@@ -121,6 +179,14 @@ def test_ota_noise_through_a_pure_capacitance():
         (design.band_high**3 - design.band_low**3) / 3)
     assert noise.ota_thermal == pytest.approx(expected, rel=1e-3)
     assert noise.ota_flicker == 0
+
+
+def test_resonator_noise_is_two_t_networks():
+    noise = budget.input_noise(corner("tt"))
+    band = DESIGN.band_high - DESIGN.band_low
+    one = budget.resistor_noise(10e6 + 10e6 / 6, 27) * math.sqrt(band)
+    assert noise.resonator == pytest.approx(math.sqrt(2) * one)
+    assert noise.resonator == pytest.approx(15.07e-12, rel=5e-3)
 
 
 def test_noise_total_is_the_root_sum_of_squares():
@@ -149,6 +215,68 @@ def test_ideal_loop_tracks_a_dc_input():
     for level in (0.3, -0.45):
         bits, _, _ = budget.ideal_loop(np.full(4000, level), 1.5)
         assert bits[100:].mean() == pytest.approx(level, abs=2e-3)
+
+
+def test_loop_propagator_without_resonator_is_two_integrators():
+    transition, drive = budget.loop_propagator(0.05, 1.3, 0.0)
+    assert np.allclose(transition, [[1, 0], [1.3, 1]])
+    assert np.allclose(drive, [[1, 0], [0.65, 1]])
+
+
+def test_loop_propagator_turns_at_the_square_root_of_g():
+    transition, _ = budget.loop_propagator(0.05, 1.3, 4e-4)
+    angles = np.angle(np.linalg.eigvals(transition))
+    assert sorted(angles) == pytest.approx([-0.02, 0.02], rel=1e-9)
+    assert np.linalg.det(transition) == pytest.approx(1.0)
+    with pytest.raises(ValueError):
+        budget.loop_propagator(0.05, 1.3, -4e-4)
+
+
+def _fine_loop(u, a2, a1, c1, resonator, substeps=200):
+    # Runge-Kutta on x1' = a1 (u - v) - (g/c1) x2, x2' = c1 x1 - a2 v
+    x = np.zeros(2)
+    bits = []
+    states = []
+    h = 1.0 / substeps
+
+    def slope(state, value, v):
+        return np.array([a1 * (value - v) - resonator / c1 * state[1], c1 * state[0] - a2 * v])
+
+    for value in u:
+        v = 1.0 if x[1] >= 0 else -1.0
+        bits.append(v)
+        states.append(x.copy())
+        for _ in range(substeps):
+            k1 = slope(x, value, v)
+            k2 = slope(x + h / 2 * k1, value, v)
+            k3 = slope(x + h / 2 * k2, value, v)
+            k4 = slope(x + h * k3, value, v)
+            x = x + h / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+    return np.array(bits), np.array(states)
+
+
+def test_ideal_loop_matches_the_continuous_time_loop():
+    rng = np.random.default_rng(3)
+    u = 0.5 * np.sin(2 * np.pi * np.arange(300) / 37) + 0.1 * rng.standard_normal(300)
+    a1, c1 = 0.05, 1.3
+    a2 = 1.8 * a1 * c1
+    bits, x1, x2 = budget.ideal_loop(u, a2, a1, c1, resonator=3e-3)
+    fine_bits, fine_states = _fine_loop(u, a2, a1, c1, 3e-3)
+    assert np.array_equal(bits, fine_bits)
+    assert np.allclose(x1, fine_states[:, 0], atol=1e-10)
+    assert np.allclose(x2, fine_states[:, 1], atol=1e-10)
+    # the resonator moves the states measurably over this record
+    _, plain_x1, _ = budget.ideal_loop(u, a2, a1, c1)
+    assert np.abs(plain_x1 - x1).max() > 1e-4
+
+
+def test_resonator_raises_the_ideal_peak_at_a_low_ratio():
+    _, plain = budget.peak(budget.sqnr_sweep(1.3))
+    _, closed = budget.peak(budget.sqnr_sweep(1.3, resonator=8e-4))
+    print(f"peak SQNR at r = 1.3: {plain:.2f} dB plain, {closed:.2f} dB with g = 8e-4")
+    assert 68.5 < plain < 71.0
+    assert 72.0 < closed < 75.0
+    assert closed - plain > 2.5
 
 
 def test_ideal_loop_peak_sqnr_near_72_db():
