@@ -1,36 +1,116 @@
-Bias start-up from an all-zero state
+RUDEL start-up from an all-zero state
+.option num_threads=1
 
-* Supply ramp from 0 V through the package resistance
-vsupply vin 0 pwl(0 0 10u {vdd})
+.param tclk=97.65625n
+.param tramp=10u
+
+* supply through the package resistance, references from their buffers
+* Everything ramps from 0 V together over tramp.
+vsupply vin 0 pwl(0 0 {tramp} {vdd})
 rsupply vin vdd 1
 vground vss 0 0
+vref_source vref_buffer 0 pwl(0 0 {tramp} {vref})
+rref_source vref_buffer vref 100
+cref_decoupling vref 0 100p
+vcm_source vcm_buffer 0 pwl(0 0 {tramp} {vcm})
+rcm_source vcm_buffer vcm 1k
+ccm_decoupling vcm 0 100p
 
+* clock from a gate on the same supply, 0.5 ns edges through 200 ohm
+vphase phase 0 pulse(0 1 {tclk/2} 0.5n 0.5n {tclk/2-0.5n} {tclk})
+bclock clock_source 0 v = v(vin) * v(phase)
+rclk clock_source clk 200
+
+* electrode with no faradaic current, and the matched dummy
+vsol nsol 0 pwl(0 0 {tramp} {vcm})
+cdl iin ndl 20p
+rct iin ndl 1meg
+rs ndl nsol 10k
+cin iin 0 5p
+cdl_d idum ndd 20p
+rct_d idum ndd 1meg
+rs_d ndd nsol 10k
+cin_d idum 0 5p
+
+* modulator as wired at the top level
+* The top level is repeated here so that rudel_int1 gets its own supply
+* ammeter, and must follow the hand-written top level when its ports change.
+vmeter_int1 vdd vdd_int1 0
+xint1 iin idum dac vcm x1p x1n x1p x1n cm1 cm1 ib1_int1 vdd_int1 vss rudel_int1
+xint2 x1p x1n dac dacb vcm x2p x2n x2p x2n cm2 cm2 ib2_int2 iin idum vdd vss rudel_int2
+xcomp x2p x2n clk dout doutb vdd vss rudel_comparator
+xdrv dout doutb dac dacb vref vss rudel_dac_driver
 xbias ib1 ib2 vdd vss rudel_bias
+vmeter1 ib1 ib1_int1 0
+vmeter2 ib2 ib2_int2 0
 
-* Input diodes of the two integrators, through ammeters
-vmeter1 ib1 d1 0
-xload1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0
-vmeter2 ib2 d2 0
-xload2 d2 d2 vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
+* estimated wire loads between the blocks, as at the top level
+cw_x1p x1p vss 8f
+cw_x1n x1n vss 8f
+cw_x2p x2p vss 8f
+cw_x2n x2n vss 8f
+cw_dac dac vss 20f
+cw_dacb dacb vss 20f
+cw_dout dout vss 10f
+cw_doutb doutb vss 10f
+cw_ib1 ib1 vss 15f
+cw_ib2 ib2 vss 15f
+
+* output load, one gate each
+cl_dout dout 0 5f
+cl_doutb doutb 0 5f
 
 .control
 set num_threads=1
-save i(vmeter1) i(vmeter2) i(vsupply) v(vdd)
-tran 20n 40u 0 100n uic
+save i(vmeter_int1) i(vmeter1) i(vmeter2) i(vsupply) v(vdd) v(x1p) v(x1n) v(iin) v(idum)
+* a step of 1 ns at most, because at 5 ns res_xhigh_po reached its false state at tt
+tran 10n 16u 0 1n uic
 
-* Average over the last 5 us
-meas tran ib1_avg avg i(vmeter1) from=35u to=40u
-meas tran ib2_avg avg i(vmeter2) from=35u to=40u
-meas tran idd_avg avg i(vsupply) from=35u to=40u
-if ib1_avg = 0 or ib2_avg = 0
-  echo "error: output current measures failed"
+* average over the last 2 us
+let ib1_avg = 0
+let ib2_avg = 0
+let int1_avg = 0
+let idd_avg = 0
+meas tran ib1_avg avg i(vmeter1) from=14u to=16u
+meas tran ib2_avg avg i(vmeter2) from=14u to=16u
+meas tran int1_avg avg i(vmeter_int1) from=14u to=16u
+meas tran idd_avg avg i(vsupply) from=14u to=16u
+if ib1_avg = 0 or ib2_avg = 0 or int1_avg = 0 or idd_avg = 0
+  echo "error: current measures failed"
   quit 1
 end
-let iref_ua = ib1_avg*1e6
-let ib2_ua = ib2_avg*1e6
-let idd_ua = -idd_avg*1e6
+
+* refuse a state in which a supply absorbs power, such as res_xhigh_po's false state
+if int1_avg le 0 or idd_avg ge 0
+  echo "error: a supply absorbs power at the end of the ramp, a non-physical state"
+  quit 1
+end
+
+* state of the first integrator at the end
+let x1 = v(x1p) - v(x1n)
+let x1abs = abs(x1)
+let x1_peak = -1
+meas tran x1_peak max x1abs from=14u to=16u
+if x1_peak lt 0
+  echo "error: x1 not measured"
+  quit 1
+end
+let vdd_end = 0
+meas tran vdd_end avg v(vdd) from=14u to=16u
+if x1_peak gt vdd_end
+  echo "error: x1 exceeds the supply, a non-physical state"
+  quit 1
+end
+
+let iref_ua = ib1_avg * 1e6
+let ib2_ua = ib2_avg * 1e6
+let int1_idd_ua = int1_avg * 1e6
+let idd_ua = -idd_avg * 1e6
+let x1_end_mv = x1_peak * 1e3
 echo "iref_ua = $&iref_ua"
 echo "ib2_ua = $&ib2_ua"
+echo "int1_idd_ua = $&int1_idd_ua"
 echo "idd_ua = $&idd_ua"
+echo "x1_end_mv = $&x1_end_mv"
 .endc
 .end
