@@ -1,0 +1,168 @@
+* RUDEL modulator bench, shared by mod and mod_1ua
+.option num_threads=1
+* Integrate with Gear, because with the trapezoidal rule a 500-clock run at
+* ss_cold had not finished after 30 minutes, and Gear takes about 10.
+.option method=gear
+.include ../spice/rudel_modulator.spice
+
+.param tclk=97.65625n
+.param nlevel=250
+.param ilev=0
+.csparam ilevel_fixed={ilevel}
+.param rforce=1
+
+* supplies
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* references from on-chip buffers, each with its decoupling at the pin
+* vref: 100 ohm of closed-loop output resistance and 100 pF, which holds a
+* DAC edge's charge to about 1 mV and recovers in 10 ns. vcm: a lighter
+* buffer of 1 kOhm and 100 pF, since vcm carries almost no current.
+* The IP's pins are the nodes vref and vcm, behind the ammeters.
+vref_source vref_buffer 0 {vref}
+rref_source vref_buffer vref_decoupled 100
+cref_decoupling vref_decoupled 0 100p
+vref vref vref_decoupled 0
+vcm_source vcm_buffer 0 {vcm}
+rcm_source vcm_buffer vcm_decoupled 1k
+ccm_decoupling vcm_decoupled 0 100p
+vcm vcm vcm_decoupled 0
+
+* clock through a 200 ohm source with 0.5 ns edges
+vclk clks 0 pulse(0 {vdd} {tclk/2} 0.5n 0.5n {tclk/2-0.5n} {tclk})
+rclk clks clk 200
+
+* electrode: faradaic current across the double layer, Rs to the solution
+ifar ndl iin pwl(0 {-ilev} {(nlevel+0.5)*tclk} {-ilev} {(nlevel+0.5)*tclk+1n} {ilev})
+cdl iin ndl 20p
+rct iin ndl 1meg
+rs ndl nrs 10k
+vrs nsol nrs 0
+vsol nsol 0 {vcm}
+cin iin 0 5p
+
+* bench-only paths that hold the .ic nodes while DAC1 is measured, opened before conversion
+* Left alone, the integrators are open at DC and the latch rests at its symmetric point.
+vforce nforce 0 {vcm}
+rforce iin nforce {rforce}
+vhold nhold 0 {vcm}
+rhold_dum idum nhold {rforce}
+rhold_x1p xdut.x1p nhold {rforce}
+rhold_x1n xdut.x1n nhold {rforce}
+rhold_x2p xdut.x2p nhold {rforce}
+rhold_x2n xdut.x2n nhold {rforce}
+rset_q dout nset_q {rforce}
+vset_q nset_q 0 {vdd}
+rset_qb doutb nset_qb {rforce}
+vset_qb nset_qb 0 0
+
+* matched dummy cell
+cdl_d idum ndd 20p
+rct_d idum ndd 1meg
+rs_d ndd nsol 10k
+cin_d idum 0 5p
+
+xdut iin idum clk vcm vref dout doutb vdd vss rudel_modulator
+
+* output load, one gate each
+cl_dout dout 0 5f
+cl_doutb doutb 0 5f
+
+* seed the resistor arrays near vcm, away from res_xhigh_po's false operating points
+.nodeset v(xdut.xint1.d1)={vcm} v(xdut.xint1.d2)={vcm} v(xdut.xint1.d3)={vcm}
++ v(xdut.xint1.u1)={vcm} v(xdut.xint1.u2)={vcm} v(xdut.xint1.u3)={vcm} v(xdut.xint1.u4)={vcm}
++ v(xdut.xint1.u5)={vcm} v(xdut.xint1.u6)={vcm} v(xdut.xint1.u7)={vcm} v(xdut.xint1.u8)={vcm}
++ v(xdut.xint1.u9)={vcm} v(xdut.xint1.u10)={vcm} v(xdut.xint1.u11)={vcm} v(xdut.xint1.u12)={vcm}
++ v(xdut.xint1.u13)={vcm} v(xdut.xint1.u14)={vcm} v(xdut.xint1.u15)={vcm}
++ v(xdut.xint2.r2p)={vcm} v(xdut.xint2.r2n)={vcm} v(xdut.xint2.vgp)={vcm} v(xdut.xint2.vgn)={vcm}
++ v(xdut.xint2.tp1)={vcm} v(xdut.xint2.tpm)={vcm} v(xdut.xint2.tp2)={vcm}
++ v(xdut.xint2.tn1)={vcm} v(xdut.xint2.tnm)={vcm} v(xdut.xint2.tn2)={vcm}
++ v(xdut.xint2.sn1)={vcm} v(xdut.xint2.sn2)={vcm} v(xdut.xint2.sn3)={vcm} v(xdut.xint2.sn4)={vcm}
++ v(xdut.xint2.sn5)={vcm} v(xdut.xint2.sn6)={vcm} v(xdut.xint2.sn7)={vcm} v(xdut.xint2.sn8)={vcm}
++ v(xdut.xint2.snm)={vcm}
++ v(xdut.xint2.sp1)={vcm} v(xdut.xint2.sp2)={vcm} v(xdut.xint2.sp3)={vcm} v(xdut.xint2.sp4)={vcm}
++ v(xdut.xint2.sp5)={vcm} v(xdut.xint2.sp6)={vcm} v(xdut.xint2.sp7)={vcm} v(xdut.xint2.sp8)={vcm}
++ v(xdut.xint2.spm)={vcm}
+
+* defined start: inputs and integrators at vcm, latch set
+.ic v(iin)={vcm} v(idum)={vcm} v(xdut.x1p)={vcm} v(xdut.x1n)={vcm}
++ v(xdut.x2p)={vcm} v(xdut.x2n)={vcm} v(dout)={vdd} v(doutb)=0
++ v(xdut.dac)=0 v(xdut.dacb)={vref} v(ndl)={vcm} v(ndd)={vcm}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+
+* measure RDAC1 at DC with iin held at vcm, dac low and no input
+* full scale is that DAC1 current with the vref that reaches the pin
+op
+let vacross = abs(v(iin) - v(xdut.dac))
+if vacross < 0.5 or vacross > 0.7
+  echo "error: DAC1 has $&vacross V across it at the operating point, not vref/2"
+  quit 1
+end
+let rdac1 = (v(iin) - v(xdut.dac)) / (-i(vforce))
+if rdac1 < 100k or rdac1 > 2meg
+  echo "error: DAC1 resistance $&rdac1 out of range"
+  quit 1
+end
+let level = 0.5 * v(vref) / (2 * rdac1)
+if ilevel_fixed gt 0
+  let level = ilevel_fixed
+end
+let rdac1_kohm = rdac1 / 1000
+set rdac1_text = "$&rdac1_kohm"
+alterparam ilev = $&level
+alterparam rforce = 1e15
+reset
+
+* convert from the defined state, 250 clocks a level from the first rising edge
+save v(vdd) v(vref) v(vcm) v(clk) v(dout) i(vrs) i(vdd) i(vref) i(vcm) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+* a step of 0.2 ns at most, because coarser steps cross the comparator's
+* decision and settle the latch the wrong way for inputs up to 0.2 V at ff_hot
+tran 1n 48.9u 0 0.2n
+
+* power drawn from every supply
+let psupply = -(v(vdd) * i(vdd) + v(vref) * i(vref) + v(vcm) * i(vcm))
+let x1 = v(xdut.x1p) - v(xdut.x1n)
+let x2 = v(xdut.x2p) - v(xdut.x2n)
+let x1abs = abs(x1)
+let x2abs = abs(x2)
+meas tran x1_peak max x1abs from=1u
+meas tran x2_peak max x2abs from=1u
+let x1_peak_mv = 1000 * x1_peak
+let x2_peak_mv = 1000 * x2_peak
+echo "x1_peak_mv = $&x1_peak_mv"
+echo "x2_peak_mv = $&x2_peak_mv"
+
+* take full scale from the mean vref at the pin over both measured windows
+let vref_neg = -1
+let vref_pos = -1
+let vcm_neg = -1
+let vcm_pos = -1
+meas tran vref_neg avg v(vref) from=4.93164u to=24.46289u
+meas tran vref_pos avg v(vref) from=29.34570u to=48.87695u
+meas tran vcm_neg avg v(vcm) from=4.93164u to=24.46289u
+meas tran vcm_pos avg v(vcm) from=29.34570u to=48.87695u
+if vref_neg lt 0 or vref_pos lt 0 or vcm_neg lt 0 or vcm_pos lt 0
+  echo "error: reference levels at the pins not measured"
+  quit 1
+end
+let vref_pin_v = (vref_neg + vref_pos) / 2
+let vcm_offset_mv = 1000 * ((vcm_neg + vcm_pos) / 2 - vref_pin_v / 2)
+let vref_step_uv = 1e6 * (vref_pos - vref_neg)
+let ifs = vref_pin_v / (2 * $rdac1_text * 1000)
+let ifs_ua = ifs * 1e6
+echo "$&ifs" > mod.ifs
+echo "vref_pin_v = $&vref_pin_v"
+echo "vref_step_uv = $&vref_step_uv"
+echo "vcm_offset_mv = $&vcm_offset_mv"
+echo "ifs_ua = $&ifs_ua"
+echo "rdac1_kohm = $rdac1_text"
+
+* hand the waveforms to the post script
+wrdata mod.dat v(clk) v(dout) i(vrs) psupply
+.endc

@@ -77,9 +77,9 @@ stand-ins whose values it measures in the same deck.
 |---|---|---|
 | iin | in | Working-electrode current, into the first integrator's virtual ground |
 | idum | in | Matched dummy input, held at vcm |
-| clk | in | 10.24 MHz clock, 0 to vdd |
-| vcm | in | 0.6 V common mode |
-| vref | in | 1.2 V DAC reference |
+| clk | in | 10.24 MHz clock, 0 to vdd, with about 5 fF of input load. The rising edge starts a decision, dout follows 0.5 to 1.1 ns later, and the low half resets the comparator. The benches drive it through 200 Ohm with 0.5 ns edges. Jitter must stay below about 30 ps rms, which keeps the NRZ DAC's jitter noise about 80 dB below a full-scale sine in the band |
+| vcm | in | 0.6 V common mode for both CMFB loops, the dummy array and the T-network shunts in rudel_int2. It draws almost no current, and the mod bench feeds it through 1 kOhm with 100 pF at the pin. Each millivolt between vcm and vref/2 is an input offset of 2.7 nA, or 0.17 % of full scale |
+| vref | in | 1.2 V DAC reference, about 7 uA for DAC1 and DAC2. Full scale is vref/(2 RDAC1), so it follows vref, and the system's gain calibration takes out its error. The mod bench feeds it through 100 Ohm with 100 pF at the pin, which holds each DAC edge to about 1 mV and moves full scale by 0.007 % between the mod bench's two levels |
 | dout, doutb | out | Bitstream and its complement, held for a whole clock |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
