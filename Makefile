@@ -7,9 +7,9 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist budget sim test clean
+.PHONY: all netlist budget sim test crossings clean
 
-all: netlist
+all: netlist layout extract
 
 # Netlist the leaf cells
 netlist: $(NETLISTS)
@@ -29,15 +29,21 @@ budget:
 	$(PYTHON) -m rudel.budget
 
 # Run the modulator at typical and plot its stream
-sim: netlist
+sim: netlist layout extract
 	signoff sim signoff/rudel.toml mod --corner tt --samples 0
 	$(PYTHON) -m rudel.plot build/signoff/rudel.sim.mod/spec/mod/tt doc/mod_tt.png \
 	  "signoff sim signoff/rudel.toml mod --corner tt, commit $$(git rev-parse --short HEAD)"
 
-# Unit tests, then the whole sign-off
-test: netlist
+# Unit tests, then the whole sign-off of each configuration
+test: netlist layout extract
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/rudel_int1.toml
 	signoff run signoff/rudel.toml
+
+# Run the block benches at the crossings of the specification's ranges, and
+# the whole modulator at +-1 uA at the slow corner
+crossings: netlist layout extract
+	signoff run crossings/rudel_crossings.toml
 
 # Draw the first integrator in Magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -71,6 +71,15 @@ Loop ratio followed the absolute RC
 Quantizer and DAC drive
 -----------------------
 
+Comparator memory
+  The output latch's pull-downs were gated straight from outp and outn, and
+  their drains sit at opposite rails for each held bit, so the regenerative
+  nodes saw a load that followed the last decision. A bisection at tt put the
+  offset at +1.71 mV after a 1 and -1.71 mV after a 0, and -1 mV after a 0
+  decided 1. Two inverter stages a side now drive the latch, so outp and outn
+  see the same load whatever the held bit. The ``comparator`` bench finds the
+  memory below its 8 uV search step at tt, ss_cold and ff_hot.
+
 NAND SR latch skew
   q fell one NAND stage after qb rose, so dac rose 183 ps later than it fell at
   tt and 250 ps at ss_cold. DAC1 is single-ended and nothing cancels that. The
@@ -86,8 +95,45 @@ Unequal driver on-resistance
   The first driver had 1534 Ohm down and 938 Ohm up, about 0.37 % of full scale
   of offset with the DAC1 and DAC2 load. It is now 441 and 490 Ohm at tt.
 
+Layout of the first integrator
+------------------------------
+
+Figures in this section are from DRC and LVS runs of
+``signoff run signoff/rudel_int1.toml`` while the layout script was written.
+
+Transistors off their diffusion
+  A generated transistor cell is centred on its outline, so a gate contact on
+  one side only shifts the diffusion by 0.155 um (nfet) or 0.18 um (pfet), and
+  nfets abutted the p-tap rail. The script corrects each placement by that
+  shift.
+
+Via1 on a source or drain strip
+  Magic's via1 is 0.26 um wide on 0.23 um strips, which broke via.5a. The
+  metal1 is now grown along the strip under every via1.
+
+MIM top plates too close to other metal3
+  The first Cint array put unrelated metal3 0.9 um from the top plates,
+  against the 1.34 um of capm.11. The column pitch is now 27.9 um and the fbp
+  riser runs at the array's right edge.
+
+No via4 on a MIM's top-plate contact
+  Magic refuses a via4 over the generated top-plate contact, so the top plates
+  reach the channel between the rows on metal4 stubs. The stubs of two units
+  in one column first ran in the same place and shorted iin to idum; they are
+  now 6 um apart.
+
+Two LVS opens
+  The pb riser stopped below the third mirror row's gate line, and a reference
+  drain bar ended short of its second strip. Both were extended.
+
 Benches
 -------
+
+Start-up transient in a false state
+  With a 5 ns maximum step, the start-up transient of the whole modulator at
+  tt reached res_xhigh_po's false state, with rudel_int1 feeding 2 mA back into
+  the supply. The ``startup`` bench now steps 1 ns at most and refuses a run
+  in which a supply absorbs power.
 
 Small-signal measurements that read the wrong thing
   The first UGF method divided output by input with the loop closed and read
