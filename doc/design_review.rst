@@ -3,9 +3,12 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it,
 working concrete cases by hand. A second reading of the plan and the
-specification added cases C1 to C3. The table keeps each finding, its severity,
-the fix, and the test or run that covers it. A finding whose cover is a part
-not built yet is listed in ``signoff/pending``.
+specification added cases C1 to C3, and a review of the first cut and of the
+plan for the drawn core and the model added R14 to R22. The table keeps each
+finding, its severity, the fix, and the test or run that covers it. A finding
+whose cover is a part not built yet is listed in ``signoff/pending``. Figures
+of R14 come from ``make budget``, those of R15, R18 and R21 from ``signoff
+sim`` runs of the bench named while the fix was made.
 
 .. list-table::
    :header-rows: 1
@@ -126,3 +129,76 @@ not built yet is listed in ``signoff/pending``.
      - serious
      - RDAC1 = 375 kOhm, so 1 uA is 0.77 of full scale there.
      - ``tests/test_budget.py``; the model's +-1 uA point is pending.
+   * - R14
+     - In silicon, res_xhigh_po's temperature coefficient and the RC corners
+       move the loop ratio a2/(a1 c1) from 2.0 to 1.30 at ff_hot and 2.74 at
+       ss_cold, where the plain loop's ideal peak SQNR falls to about 69 dB.
+     - serious
+     - A resonator from x2 back to iin and idum (a T-network of res_xhigh_po
+       in rudel_int2, outside the drawn rudel_int1) puts an NTF zero in the
+       band, and the nominal ratio moves to 1.8. The budget carries the kit
+       card's coefficient (x1.069 at 0 C, x0.866 at 85 C). Its exact NRZ ideal
+       loop then peaks at 74.7, 72.7 and 72.6 dB at tt, ss_cold and ff_hot in
+       silicon, against 72.1, 71.6 and 69.2 dB without the resonator.
+     - ``make budget`` and ``tests/test_budget.py``; the noise bench adds the
+       resonator's 4kT/R. The model's confirmation with every non-ideality is
+       pending (model).
+   * - R15
+     - The comparator remembers its last decision by more than 1 mV.
+     - minor
+     - The latch pull-downs are now driven through two inverter stages a side,
+       so outp and outn see the same load whatever the held bit. The memory
+       was 3.4 mV at tt.
+     - The project row ``comparator_memory`` (at most 1 mV) on the
+       ``comparator`` bench, which decides +-1 mV after a 0 and after a 1 and
+       finds each offset by bisection. The model's memory term is pending.
+   * - R16
+     - vref and vcm reach the IP from ideal sources.
+     - minor
+     - The mod bench feeds vref through 100 Ohm with 100 pF and vcm through
+       1 kOhm with 100 pF, and takes full scale from the vref at the pin. The
+       README's ports table states what the IP expects of them.
+     - ``mod`` bench at every corner.
+   * - R17
+     - The agree bench does not fit the CI time.
+     - serious
+     - agree reads 2 x 250 transistor clocks with the charge-balance
+       correction.
+     - pending (model).
+   * - R18
+     - The extracted rudel_int1 is simulated finger by finger.
+     - serious
+     - One extracted mod run at ff_hot with signoff's own netlist took
+       11.0 CPU-minutes. ``make extract`` extracts the cell with Magic, merges
+       the parallel fingers (262 fingers into 35 devices) and keeps every
+       capacitor, and signoff/rudel.toml gives that netlist as the cell's
+       ``extracted``. The same run then took 5.8 CPU-minutes.
+     - ``tests/test_fingers.py``, and signoff's own check that the netlist
+       matches the schematic and holds Magic's capacitance.
+   * - R19
+     - The CI time assumed that the long runs start first.
+     - serious
+     - The locked rows put agree, then mod and its samples, first.
+     - CI's measured time, recorded with each landing.
+   * - R20
+     - Only the model carries the temperature coefficient, so agreement fails
+       at ss_cold and ff_hot.
+     - serious
+     - agree runs the model at the resistor values that the transistors
+       simulate.
+     - pending (model).
+   * - R21
+     - No run shows the first integrator's own start-up.
+     - serious
+     - The startup bench ramps the whole modulator from 0 V with uic.
+     - The project row ``startup_int1`` (at least 150 uA) on rudel_int1's own
+       supply current, 321 uA at tt, against 15 to 33 uA over the three
+       corners with MS1 removed from a copy of the netlist (a scratch run, not
+       kept).
+   * - R22
+     - The +-1 uA checks could not fail.
+     - minor
+     - The transistor run at ss_cold uses 1.069 uA, 0.77 of its measured full
+       scale as 1 uA is in silicon at 0 C.
+     - ``mod_1ua`` in ``make crossings``, recorded in Crossings. The model's
+       +-1 uA row is pending (model).
