@@ -330,7 +330,7 @@ C {devices/lab_pin.sym} 1220 520 0 1 {name=l76 lab=vss}
 T {MRESN: matches MSETN} 1260 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 700 0 0 {name=MQUP
 L=0.35
-W=3
+W=3.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -344,7 +344,7 @@ C {devices/lab_pin.sym} 20 670 0 1 {name=l77 lab=vdd}
 C {devices/lab_pin.sym} -20 700 0 0 {name=l78 lab=q_up_n}
 C {devices/lab_pin.sym} 20 730 0 1 {name=l79 lab=q}
 C {devices/lab_pin.sym} 20 700 0 1 {name=l80 lab=vdd}
-T {MQUP: sets q from q_up_n, lvt like the DAC driver so the skew holds at ss and 0 C, 3 um for 70 fF of load} 60 680 0 0 0.2 0.2 {}
+T {MQUP: sets q from q_up_n, lvt like the DAC driver so the skew holds at ss and 0 C, 3.3 um for 70 fF of load centres the dac skew between ff at 1.62 V and ss at 0 C} 60 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 820 0 0 {name=MQDN
 L=0.15
 W=0.8
@@ -364,7 +364,7 @@ C {devices/lab_pin.sym} 20 820 0 1 {name=l84 lab=vss}
 T {MQDN: clears q from reset, a stage ahead of MQUP, 0.8 um tunes the lead of q fall that offsets the driver's low switching point} 60 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 700 0 0 {name=MQBUP
 L=0.35
-W=3
+W=3.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -548,7 +548,7 @@ C {devices/lab_pin.sym} 3020 670 0 1 {name=l136 lab=vdd}
 C {devices/lab_pin.sym} 2980 700 0 0 {name=l137 lab=set}
 C {devices/lab_pin.sym} 3020 730 0 1 {name=l138 lab=q_up_n}
 C {devices/lab_pin.sym} 3020 700 0 1 {name=l139 lab=vdd}
-T {MSET3P: third stage for MQUP, 2 um sets the dac skew near 10 ps at tt and under 20 ps at ss_cold} 3060 680 0 0 0.2 0.2 {}
+T {MSET3P: third stage for MQUP, 2 um returns q_up_n to vdd well inside the reset phase} 3060 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 820 0 0 {name=MSET3N
 L=0.15
 W=1

@@ -80,6 +80,13 @@ Comparator memory
   see the same load whatever the held bit. The ``comparator`` bench finds the
   memory below its 8 uV search step at tt, ss_cold and ff_hot.
 
+DAC skew at low supply
+  With the latch buffered, the q pull-up had to lift q to the DAC driver's low
+  switching point through one more stage, and the lvt pull-up's current falls
+  with vdd. The ``comparator`` bench read 51.5 ps of skew at ff, 1.62 V and
+  85 C (``make crossings``), against 50 ps. The q pull-ups went from 3 to
+  3.3 um, which gives 34.9 ps there and 36.9 ps at ss_cold.
+
 NAND SR latch skew
   q fell one NAND stage after qb rose, so dac rose 183 ps later than it fell at
   tt and 250 ps at ss_cold. DAC1 is single-ended and nothing cancels that. The
