@@ -1,14 +1,17 @@
 * RUDEL modulator bench, shared by mod and mod_1ua
 .option num_threads=1
-* Integrate with Gear, because with the trapezoidal rule a 500-clock run at
-* ss_cold had not finished after 30 minutes, and Gear takes about 10.
-.option method=gear
+* Damp the trapezoidal rule slightly (xmu 0.49 against its 0.5), because the
+* plain rule collapsed its step near a close decision at ss_cold and did not
+* finish a 500-clock run in 30 minutes. Gear and xmu 0.4 finish too, but their
+* damping raises the peak of x2 at ff_hot from 245 mV to 656 and 750 mV.
+.option method=trap xmu=0.49
 .include ../spice/rudel_modulator.spice
 
 .param tclk=97.65625n
 .param nlevel=250
 .param ilev=0
 .csparam ilevel_fixed={ilevel}
+.csparam vcm_nominal={vcm}
 .param rforce=1
 
 * supplies
@@ -121,9 +124,26 @@ reset
 
 * convert from the defined state, 250 clocks a level from the first rising edge
 save v(vdd) v(vref) v(vcm) v(clk) v(dout) i(vrs) i(vdd) i(vref) i(vcm) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-* a step of 0.2 ns at most, because coarser steps cross the comparator's
-* decision and settle the latch the wrong way for inputs up to 0.2 V at ff_hot
-tran 1n 48.9u 0 0.2n
+* A step of 0.2 ns at most, because coarser steps cross the comparator's
+* decision and settle the latch the wrong way for inputs up to 0.2 V at ff_hot.
+* A Newton iterate can carry a res_xhigh_po unit past the voltage at which the
+* kit's body expression turns negative, and the run then stays in that false
+* state, which pulls vcm away from its buffer. Such a run is repeated once on a
+* slightly finer step.
+let attempt = 0
+while attempt lt 2
+  if attempt eq 0
+    tran 1n 48.9u 0 0.2n
+  else
+    echo "mod: the run left the physical range, repeating it with a 0.19 ns step"
+    tran 1n 48.9u 0 0.19n
+  end
+  let vcm_drift = vecmax(abs(v(vcm) - vcm_nominal))
+  if vcm_drift lt 0.1
+    break
+  end
+  let attempt = attempt + 1
+end
 
 * power drawn from every supply
 let psupply = -(v(vdd) * i(vdd) + v(vref) * i(vref) + v(vcm) * i(vcm))

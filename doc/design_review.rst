@@ -168,8 +168,8 @@ sim`` runs of the bench named while the fix was made.
    * - R18
      - The extracted rudel_int1 is simulated finger by finger.
      - serious
-     - One extracted mod run at ff_hot with signoff's own netlist took
-       11.0 CPU-minutes. ``make extract`` extracts the cell with Magic, merges
+     - One extracted mod run at ff_hot with signoff's own netlist, before
+       the resonator was added, took 11.0 CPU-minutes. ``make extract`` extracts the cell with Magic, merges
        the parallel fingers (262 fingers into 35 devices) and keeps every
        capacitor, and signoff/rudel.toml gives that netlist as the cell's
        ``extracted``. The same run then took 5.8 CPU-minutes.

@@ -1,12 +1,12 @@
 Design failures
 ===============
 
-Each failure met while building the first cut, with its cause and fix. Figures
-are from the schematic at the corner named. A figure of a failure comes from
-the development run that showed it, ``signoff sim`` of the bench named. A
-figure after a fix comes from the CI run on commit 1981525, except the first
-integrator's common-mode offset and folding-node margin, which come from its
-design runs and are not printed by any bench.
+Each failure met while building the design, with its cause and fix. A figure
+of a failure comes from the development run that showed it, ``signoff sim`` of
+the bench named. Figures of the first cut, before the layout, are from the
+schematic, and a figure after a fix there comes from the CI run on commit
+1981525, except the first integrator's common-mode offset and folding-node
+margin, which come from its design runs and are not printed by any bench.
 
 First integrator
 ----------------
@@ -190,6 +190,27 @@ False state of res_xhigh_po
   caught. The ``mod`` post script now refuses a run in which the supplies
   absorb power, its operating point pins every integrator node, and every
   bench that holds the arrays seeds their nodes near vcm.
+
+Mod run at ss_cold stalled with the trapezoidal rule
+  With the resonator in place, a 500-clock ``mod`` run at ss_cold had not
+  finished after 30 minutes. Its step collapsed to about 8 ps at a clock edge
+  where x2 was -13 mV, a close decision. Gear integration finished the run in
+  9.4 CPU-minutes, but its damping raised the peak of x2 at ff_hot from 255 mV
+  to 656 mV and the density error at +0.5 of full scale to 1.06 %, and xmu 0.4
+  gave 750 mV. The mod benches now damp the trapezoidal rule only slightly
+  (xmu 0.49), which finishes ss_cold in 10.8 CPU-minutes with x2 at 87 mV and
+  keeps x2 at 245 mV at ff_hot.
+
+False state in a mismatch sample
+  With vref and vcm fed through their buffer impedances, mismatch sample 2 at
+  tt jumped in one 66 ps step during a decision: the DAC2 T-network node tp2
+  of rudel_int2 reached -106 V and vgp -1143 V, the 5.73 um shunt unit being
+  past the voltage at which res_xhigh_po's body turns negative. In a later run
+  with Gear integration, sample 4 pulled vcm to -1.5 V. Which run falls into
+  the state changes with any small change of the netlist or the time grid. The
+  ``mod`` bench now checks that vcm stays within 0.1 V of its buffer and, if it
+  does not, repeats the run once with a 0.19 ns step. The post script still
+  refuses a run in which the supplies absorb power.
 
 ``>`` in ngspice control expressions
   ``let bit = a > b`` redirects output to a file. The benches use ``gt`` and

@@ -11,6 +11,13 @@ full scale at every corner, with the silicon temperature rise of the resistor
 at 0 C included, which is inside the 0.8 at which a second-order single-bit
 loop overloads.
 
+A resonator feeds x2 back into iin and idum through a T-network of
+res_xhigh_po in rudel_int2, which puts a zero of the noise transfer function in
+the band. The ratio of the loop's coefficients follows the absolute RC product,
+which in silicon spans about 2.1 : 1 over the corners, and the resonator keeps
+the ideal loop's peak SQNR at 72.6 dB or more over that span, against 69.2 dB
+without it (``make budget``).
+
 ```
             vcm (0.6 V)      vref (1.2 V)                clk (10.24 MHz)
                 |                |                            |
@@ -71,6 +78,23 @@ periodic noise analysis. ngspice's res_xhigh_po makes no thermal noise, so the
 `noise` bench adds the 4kT/R of the DAC1 and dummy arrays through linear
 stand-ins whose values it measures in the same deck.
 
+## Layout
+
+rudel_int1 is drawn by `layout/rudel_int1.tcl` in Magic from the PDK's own
+device generators, with every wire placed by the script. The input pair is
+split into four groups a side in a common-centroid arrangement with dummy
+fingers and a guard ring, and the sinks, loads and cascodes are interleaved as
+matched pairs. The eight Cint units form one array with iin and idum units
+alternating, each top plate on its virtual ground. The DAC1 and dummy units
+share one resistor array with a dummy unit at each end. Every port and every
+inner net carries its schematic name as a label. The cell is 118.5 x 145.3 um.
+
+![rudel_int1 layout](doc/rudel_int1_layout.png)
+
+The loop benches simulate the cell from `make extract`, Magic's
+capacitance-only extraction with the parallel fingers of each device merged,
+which halves the time of a mod run against the finger-by-finger netlist.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -85,9 +109,14 @@ stand-ins whose values it measures in the same deck.
 
 ## Using it
 
-You need ngspice, xschem, Python 3 with numpy, scipy, matplotlib and pytest,
-the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool,
-on your PATH.
+You need ngspice, xschem, Magic, netgen, Python 3 with numpy, scipy,
+matplotlib and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the
+project's sign-off tool, on your PATH. KLayout's Python module is needed only
+to plot the layout.
+
+Build the schematic netlists, the layout and its extraction into `build/`:
+
+    make netlist layout extract
 
 Run the modulator at the typical corner and plot its stream and density into
 `doc/mod_tt.png`:
@@ -98,12 +127,16 @@ Run the tests, which is what CI runs:
 
     make test
 
-`make test` runs the unit tests with pytest and then `signoff run
-signoff/rudel.toml` whole. Only a run whose last line reads SIGNOFF PASS is
+`make test` runs the unit tests with pytest, then `signoff run
+signoff/rudel_int1.toml` and `signoff run signoff/rudel.toml`, each whole. Only a run whose last line reads SIGNOFF PASS is
 signed off. Rows and parts that are not met or not built yet are listed in
 `signoff/pending`, and while any stands there the run ends SIGNOFF OPEN.
 
-`make budget` prints the error budget that sized the design.
+`make budget` prints the error budget that sized the design. `make crossings`
+runs the block benches at the crossings of the specification's ranges and the
+whole modulator at +-1 uA at the slow corner, outside CI, and
+its figures are recorded in the Crossings document in doc/. `make layout-plot` draws `doc/rudel_int1_layout.png` from
+the GDS.
 
 ## Layout of the tree
 
@@ -111,8 +144,10 @@ signed off. Rows and parts that are not met or not built yet are listed in
 |---|---|
 | cells/ | xschem leaf schematics and symbols |
 | spice/ | The hand-written top level |
+| layout/ | Magic layout and extraction scripts for rudel_int1, and its plot |
 | benches/ | ngspice testbenches and the mod bench's post script |
-| rudel/ | Error budget, density measurement and plotting, in Python |
-| tests/ | Unit tests, and in tests/cases/ the inputs that they use |
-| signoff/ | Sign-off configuration, the specification's limits and the pending list |
-| doc/ | Design review, design failures and figures |
+| rudel/ | Error budget, density measurement, finger merging and plotting, in Python |
+| tests/ | Unit tests, in tests/cases/ the inputs that they use, and in tests/faults/ the planted faults |
+| signoff/ | Sign-off configurations, the specification's limits and the pending list |
+| crossings/ | The configuration of the crossings run |
+| doc/ | Design review, design failures, crossings and figures |
