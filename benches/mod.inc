@@ -130,19 +130,11 @@ save v(vdd) v(vref) v(vcm) v(clk) v(dout) i(vrs) i(vdd) i(vref) i(vcm) v(xdut.x1
 * kit's body expression turns negative, and the run then stays in that false
 * state, which pulls vcm away from its buffer. Such a run is repeated once on a
 * slightly finer step.
-let attempt = 0
-while attempt lt 2
-  if attempt eq 0
-    tran 1n 48.9u 0 0.2n
-  else
-    echo "mod: the run left the physical range, repeating it with a 0.19 ns step"
-    tran 1n 48.9u 0 0.19n
-  end
-  let vcm_drift = vecmax(abs(v(vcm) - vcm_nominal))
-  if vcm_drift lt 0.1
-    break
-  end
-  let attempt = attempt + 1
+tran 1n 48.9u 0 0.2n
+let vcm_drift = vecmax(abs(v(vcm) - vcm_nominal))
+if vcm_drift gt 0.1
+  echo "mod: the run left the physical range, repeating it with a 0.19 ns step"
+  tran 1n 48.9u 0 0.19n
 end
 
 * power drawn from every supply

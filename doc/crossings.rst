@@ -126,8 +126,9 @@ comparator is drawn.
 Whole modulator at +-1 uA
 -------------------------
 
-``mod_1ua`` at ss_cold, in the same run of ``make crossings`` on commit
-aaed8c3, with the comparator before the fix:
+``signoff sim crossings/rudel_crossings.toml mod_1ua --corner ss_cold`` on
+commit 0551e34, with the comparator fix and the mod bench's final integration
+settings:
 
 .. list-table::
    :header-rows: 1
@@ -136,15 +137,15 @@ aaed8c3, with the comparator before the fix:
      - -1.069 uA
      - +1.069 uA
    * - Input, of the measured full scale (1.392 uA)
-     - -0.7608
-     - +0.7607
+     - -0.761
+     - +0.761
    * - Stream density
      - -0.760
      - +0.760
    * - Density error (limit 2 %)
-     - 0.078 %
-     - 0.067 %
+     - 0.054 %
+     - 0.063 %
 
-The loop does not overload at either level. The peak of x1 is 75 mV and that
-of x2 is 147 mV, against 68 and 123 mV at +-0.5 of full scale at the same
-corner.
+The loop does not overload at either level. The peak of x1 is 68 mV and that
+of x2 is 108 mV. The earlier run of ``make crossings`` on commit aaed8c3, with
+Gear integration, gave 0.078 and 0.067 % with x1 at 75 mV and x2 at 147 mV.
