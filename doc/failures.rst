@@ -209,8 +209,10 @@ False state in a mismatch sample
   with Gear integration, sample 4 pulled vcm to -1.5 V. Which run falls into
   the state changes with any small change of the netlist or the time grid. The
   ``mod`` bench now checks that vcm stays within 0.1 V of its buffer and, if it
-  does not, repeats the run once with a 0.19 ns step. The post script still
-  refuses a run in which the supplies absorb power.
+  does not, repeats the run once with a 0.19 ns step. In the CI run on commit
+  939e979, sample 1 fell into the state (x2 reached 6.3 V) and its repeat
+  stopped on a time step too small, so density_mismatch is open in
+  ``signoff/pending``. The lasting remedy is not built.
 
 ``>`` in ngspice control expressions
   ``let bit = a > b`` redirects output to a file. The benches use ``gt`` and

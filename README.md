@@ -16,7 +16,7 @@ res_xhigh_po in rudel_int2, which puts a zero of the noise transfer function in
 the band. The ratio of the loop's coefficients follows the absolute RC product,
 which in silicon spans about 2.1 : 1 over the corners, and the resonator keeps
 the ideal loop's peak SQNR at 72.6 dB or more over that span, against 69.2 dB
-without it (``make budget``).
+without it (`make budget`).
 
 ```
             vcm (0.6 V)      vref (1.2 V)                clk (10.24 MHz)
@@ -37,46 +37,63 @@ dout is 1 while DAC1 sinks current from iin, so the mean of the stream, taken as
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/rudel.toml`, the
-CI run of `.ci/run` on a clean clone of commit 1981525, at the corners tt
-(1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high) and ff_hot (ff,
-1.98 V, 85 C, res and cap low). The run ended SIGNOFF OPEN. Every figure is
-from the schematic netlists with estimated wire loads. No block is drawn yet,
-so no figure comes from an extracted layout, and the model is not built yet,
-so its rows are not measured.
+Every figure below comes from the CI run of `.ci/run` on a clean clone of
+commit 939e979, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res
+and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). `signoff run
+signoff/rudel_int1.toml` ended SIGNOFF PASS and `signoff run
+signoff/rudel.toml` ended with density_mismatch open (one mismatch sample fell
+into res_xhigh_po's false state in the kit's model) besides the model's rows and
+parts, all listed in `signoff/pending`.
 
-| Row | Limit | tt | Worst, corner | Status | Source |
+The drawn first integrator, alone (`signoff/rudel_int1.toml`): zero DRC errors
+in KLayout's deck and Magic's full rules, an LVS match, a capacitance-only
+extraction with 1920 fF of wiring, and its layout fault caught.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| noise (input noise, 0.1 Hz to 80 kHz, .noise estimate) | at most 110 pA | 78.8 pA | 93.2 pA, ff_hot | met on the schematic; the extracted row waits for the layout | schematic |
-| noise_typ (stretch) | at most 85 pA at tt | 78.8 pA | | met on the schematic | schematic |
-| ota1_ugf | at least 40 MHz | 63.0 MHz | 50.3 MHz, ss_cold | met on the schematic; the extracted row waits for the layout | schematic |
-| loop1_pm | at least 55 deg | 73.7 deg | 73.5 deg, ss_cold | met on the schematic; the extracted row waits for the layout | schematic |
-| cmfb1_pm | at least 50 deg | 81.3 deg | 81.3 deg, tt | met on the schematic; the extracted row waits for the layout | schematic |
-| loop2_pm | at least 55 deg | 67.9 deg | 66.4 deg, ss_cold | met | schematic |
-| cmfb2_pm | at least 50 deg | 144.9 deg | 141.5 deg, ss_cold | met | schematic |
-| startup (Iref after a ramp from zero) | at least 1 uA | 9.96 uA | 7.63 uA, ss_cold | met | schematic |
-| function_tt (density error, whole modulator) | at most 2 % | 0.46 % | | met | schematic |
-| density_pos (+0.5 of full scale) | at most 2 % | 0.33 % | 0.50 %, ff_hot | met | schematic |
-| density_neg (-0.5 of full scale) | at most 2 % | 0.46 % | 0.46 %, tt | met | schematic |
-| density_mismatch (5 fixed-seed samples) | at most 2 % | | 1.19 %, tt sample 2 | met | schematic |
-| power | at most 1.1 mW at tt | 0.82 mW | | met | schematic |
-| sndr (peak SNDR in 80 kHz) | at least 70 dB | | | not measured, the model is not built yet | model |
-| sndr_typ (stretch) | at least 74 dB at tt | | | not measured, the model is not built yet | model |
-| model_agreement | at most 1.5 % | | | not measured, the model is not built yet | model |
-| comparator_delay (project row) | at most 2 ns | 0.64 ns | 0.97 ns, ss_cold | met | schematic |
-| dac_skew (project row) | at most 50 ps | 13.4 ps | 28.7 ps, ss_cold | met | schematic |
-| dac2_delay (project row) | at most 1 ns | 0.10 ns | 0.13 ns, ss_cold | met | schematic |
+| ota1_ugf (int1 bench, 10 uA bias from the bench) | at least 40 MHz | 59.2 MHz | 61.1 MHz | 54.6 MHz | extracted |
 
-The whole modulator converts at every corner. The figure shows the mod bench
-at tt from the same run: 50 settling and 200 measured clocks at -0.5 and at
-+0.5 of full scale, with the input current per clock and the running density.
+The whole design (`signoff/rudel.toml`). In the benches marked extracted,
+rudel_int1 is simulated from its extraction and the other cells from their
+schematics. signoff prints every row as met on the schematic, because the
+other cells are schematics.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| noise (input noise, 0.1 Hz to 80 kHz, .noise estimate) | at most 110 pA | 80.9 pA | 73.5 pA | 95.8 pA | extracted |
+| noise_typ (stretch) | at most 85 pA at tt | 80.9 pA |  |  | extracted |
+| ota1_ugf | at least 40 MHz | 57.9 MHz | 46.5 MHz | 77.5 MHz | extracted |
+| loop1_pm | at least 55 deg | 70.9 deg | 70.9 deg | 72.4 deg | extracted |
+| cmfb1_pm | at least 50 deg | 81.2 deg | 88.8 deg | 85.9 deg | extracted |
+| loop2_pm | at least 55 deg | 69.6 deg | 68.4 deg | 72.7 deg | schematic |
+| cmfb2_pm | at least 50 deg | 142.9 deg | 139.7 deg | 140.0 deg | schematic |
+| startup (Iref after a ramp of the whole modulator from 0 V) | at least 1 uA | 9.96 uA | 7.63 uA | 14.76 uA | extracted |
+| startup_int1 (project row, rudel_int1 supply current after that ramp) | at least 150 uA | 321 uA | 246 uA | 476 uA | extracted |
+| function_tt (density error, whole modulator) | at most 2 % at tt | 0.50 % |  |  | extracted |
+| density_pos (+0.5 of full scale) | at most 2 % | 0.50 % | 0.43 % | 0.39 % | extracted |
+| density_neg (-0.5 of full scale) | at most 2 % | 0.33 % | 0.38 % | 0.49 % | extracted |
+| power | at most 1.1 mW at tt | 0.821 mW |  |  | extracted |
+| comparator_delay (project row, clock to q at 10 mV) | at most 2 ns | 0.64 ns | 0.96 ns | 0.51 ns | schematic |
+| dac_skew (project row) | at most 50 ps | 27.5 ps | 36.9 ps | 18.8 ps | schematic |
+| comparator_memory (project row) | at most 1 mV | below 0.008 mV | below 0.008 mV | below 0.008 mV | schematic |
+| dac2_delay (project row) | at most 1 ns | 0.10 ns | 0.13 ns | 0.07 ns | schematic |
+| density_mismatch (5 fixed-seed samples at tt) | at most 2 % | open: 0.41 to 1.24 % in four samples, sample 1 in res_xhigh_po's false state (signoff/pending) | | | extracted |
+| sndr (peak SNDR in 80 kHz) | at least 70 dB | | | | model, not built yet |
+| sndr_typ (stretch) | at least 74 dB at tt | | | | model, not built yet |
+| model_agreement | at most 1.5 % | | | | model, not built yet |
+
+The whole modulator converts at every corner on transistors. The figure shows
+the mod run at tt from the same CI run, with the extracted rudel_int1: 50
+settling and 200 measured clocks at -0.5 and at +0.5 of full scale, with the
+input current per clock and the running density.
 
 ![mod bench at tt](doc/mod_tt.png)
 
 Every noise figure is an estimate from ngspice's `.noise`, since ngspice has no
 periodic noise analysis. ngspice's res_xhigh_po makes no thermal noise, so the
-`noise` bench adds the 4kT/R of the DAC1 and dummy arrays through linear
-stand-ins whose values it measures in the same deck.
+`noise` bench adds the 4kT/R of the DAC1 and dummy arrays and of the
+resonator's T-networks through linear stand-ins whose values it measures in
+the same deck.
 
 ## Layout
 
