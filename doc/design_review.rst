@@ -122,7 +122,9 @@ sim`` runs of the bench named while the fix was made.
      - The NAND SR latch, 183 ps of skew at tt, was replaced by a latch that
        sets and resets both outputs at once; pull-ups are pfet_01v8_lvt.
      - The project row ``dac_skew`` (at most 50 ps) on the ``comparator`` bench
-       at every corner, 28.7 ps at worst (ss_cold, CI run on commit 1981525).
+       at every corner, 28.7 ps at worst (ss_cold, CI run on commit 1981525),
+       and 36.9 ps after the comparator's q pull-ups were widened (ss_cold,
+       CI run on commit 939e979).
        The model's separate up and down terms are pending.
    * - C3
      - 1 uA exceeds the stable range at res high and 0 C.
