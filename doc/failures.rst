@@ -211,8 +211,13 @@ False state in a mismatch sample
   ``mod`` bench now checks that vcm stays within 0.1 V of its buffer and, if it
   does not, repeats the run once with a 0.19 ns step. In the CI run on commit
   939e979, sample 1 fell into the state (x2 reached 6.3 V) and its repeat
-  stopped on a time step too small, so density_mismatch is open in
-  ``signoff/pending``. The lasting remedy is not built.
+  stopped on a time step too small. The same netlist on commit c9b5b6a met the
+  row in the project's CI, and sample 1 rerun later with ``signoff sim`` read
+  0.40 %. The seeds are fixed and ngspice runs on one thread, so the likely
+  cause is a floating-point difference between machines, which decides which
+  sample, if any, meets the state. The lasting remedy, a model or material without the
+  negative region at OTA2's summing nodes, is not built; the ``mod`` bench's
+  repeat and its guards are what stand against the state.
 
 ``>`` in ngspice control expressions
   ``let bit = a > b`` redirects output to a file. The benches use ``gt`` and

@@ -41,9 +41,9 @@ Every figure below comes from the CI run of `.ci/run` on a clean clone of
 commit 939e979, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res
 and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). `signoff run
 signoff/rudel_int1.toml` ended SIGNOFF PASS and `signoff run
-signoff/rudel.toml` ended with density_mismatch open (one mismatch sample fell
-into res_xhigh_po's false state in the kit's model) besides the model's rows and
-parts, all listed in `signoff/pending`.
+signoff/rudel.toml` ended SIGNOFF FAIL on density_mismatch alone (one mismatch
+sample fell into res_xhigh_po's false state in the kit's model), besides the
+model's rows and parts, which are listed in `signoff/pending`.
 
 The drawn first integrator, alone (`signoff/rudel_int1.toml`): zero DRC errors
 in KLayout's deck and Magic's full rules, an LVS match, a capacitance-only
@@ -77,7 +77,7 @@ other cells are schematics.
 | dac_skew (project row) | at most 50 ps | 27.5 ps | 36.9 ps | 18.8 ps | schematic |
 | comparator_memory (project row) | at most 1 mV | below 0.008 mV | below 0.008 mV | below 0.008 mV | schematic |
 | dac2_delay (project row) | at most 1 ns | 0.10 ns | 0.13 ns | 0.07 ns | schematic |
-| density_mismatch (5 fixed-seed samples at tt) | at most 2 % | open: 0.41 to 1.24 % in four samples, sample 1 in res_xhigh_po's false state (signoff/pending) | | | extracted |
+| density_mismatch (5 fixed-seed samples at tt) | at most 2 % | 0.41 to 1.24 % in four samples; sample 1 fell into res_xhigh_po's false state in this run, and read 0.40 % in a later `signoff sim` (doc/failures.rst) | | | extracted |
 | sndr (peak SNDR in 80 kHz) | at least 70 dB | | | | model, not built yet |
 | sndr_typ (stretch) | at least 74 dB at tt | | | | model, not built yet |
 | model_agreement | at most 1.5 % | | | | model, not built yet |
