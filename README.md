@@ -38,12 +38,12 @@ dout is 1 while DAC1 sinks current from iin, so the mean of the stream, taken as
 ## Results
 
 Every figure below comes from the CI run of `.ci/run` on a clean clone of
-commit 939e979, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res
+commit 318482c, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res
 and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). `signoff run
 signoff/rudel_int1.toml` ended SIGNOFF PASS and `signoff run
-signoff/rudel.toml` ended SIGNOFF FAIL on density_mismatch alone (one mismatch
-sample fell into res_xhigh_po's false state in the kit's model), besides the
-model's rows and parts, which are listed in `signoff/pending`.
+signoff/rudel.toml` ended SIGNOFF OPEN, with only the model's rows and parts
+open in `signoff/pending`. The CI run took 15 min 45 s on 8 cores (108.3
+CPU-minutes).
 
 The drawn first integrator, alone (`signoff/rudel_int1.toml`): zero DRC errors
 in KLayout's deck and Magic's full rules, an LVS match, a capacitance-only
@@ -71,19 +71,19 @@ other cells are schematics.
 | startup_int1 (project row, rudel_int1 supply current after that ramp) | at least 150 uA | 321 uA | 246 uA | 476 uA | extracted |
 | function_tt (density error, whole modulator) | at most 2 % at tt | 0.50 % |  |  | extracted |
 | density_pos (+0.5 of full scale) | at most 2 % | 0.50 % | 0.43 % | 0.39 % | extracted |
-| density_neg (-0.5 of full scale) | at most 2 % | 0.33 % | 0.38 % | 0.49 % | extracted |
+| density_neg (-0.5 of full scale) | at most 2 % | 0.43 % | 0.38 % | 0.49 % | extracted |
 | power | at most 1.1 mW at tt | 0.821 mW |  |  | extracted |
 | comparator_delay (project row, clock to q at 10 mV) | at most 2 ns | 0.64 ns | 0.96 ns | 0.51 ns | schematic |
 | dac_skew (project row) | at most 50 ps | 27.5 ps | 36.9 ps | 18.8 ps | schematic |
 | comparator_memory (project row) | at most 1 mV | below 0.008 mV | below 0.008 mV | below 0.008 mV | schematic |
 | dac2_delay (project row) | at most 1 ns | 0.10 ns | 0.13 ns | 0.07 ns | schematic |
-| density_mismatch (5 fixed-seed samples at tt) | at most 2 % | 0.41 to 1.24 % in four samples; sample 1 fell into res_xhigh_po's false state in this run, and read 0.40 % in a later `signoff sim` (doc/failures.rst) | | | extracted |
+| density_mismatch (5 fixed-seed samples at tt) | at most 2 % | 0.42 to 1.24 % (worst sample 3); in the CI run on 939e979 sample 1 fell into res_xhigh_po's false state (doc/failures.rst) | | | extracted |
 | sndr (peak SNDR in 80 kHz) | at least 70 dB | | | | model, not built yet |
 | sndr_typ (stretch) | at least 74 dB at tt | | | | model, not built yet |
 | model_agreement | at most 1.5 % | | | | model, not built yet |
 
 The whole modulator converts at every corner on transistors. The figure shows
-the mod run at tt from the same CI run, with the extracted rudel_int1: 50
+the mod run at tt from that CI run, with the extracted rudel_int1: 50
 settling and 200 measured clocks at -0.5 and at +0.5 of full scale, with the
 input current per clock and the running density.
 
