@@ -7,9 +7,9 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist budget sim test crossings clean
+.PHONY: all netlist budget sim test crossings recovery clean
 
-all: netlist layout extract
+all: netlist layout extract model
 
 # Netlist the leaf cells
 netlist: $(NETLISTS)
@@ -35,7 +35,7 @@ sim: netlist layout extract
 	  "signoff sim signoff/rudel.toml mod --corner tt, commit $$(git rev-parse --short HEAD)"
 
 # Unit tests, then the whole sign-off of each configuration
-test: netlist layout extract
+test: netlist layout extract model
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/rudel_int1.toml
 	signoff run signoff/rudel.toml
@@ -44,6 +44,11 @@ test: netlist layout extract
 # the whole modulator at +-1 uA at the slow corner
 crossings: netlist layout extract
 	signoff run crossings/rudel_crossings.toml
+
+# Recovery after power-up, an overload of +-1.2 of full scale and a stopped
+# clock, on transistors at the three corners
+recovery: netlist layout extract
+	signoff run recovery/rudel_recovery.toml
 
 # Draw the first integrator in Magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -77,3 +82,6 @@ build/layout/rudel_int1.merged.spice: build/layout/rudel_int1.gds layout/extract
 layout-plot: layout
 	$(LAYOUT_PYTHON) layout/plot_layout.py build/layout/rudel_int1.gds doc/rudel_int1_layout.png \
 	  "make layout-plot, commit $$(git describe --always --dirty)"
+
+include model/model.mk
+include model/sweeps.mk

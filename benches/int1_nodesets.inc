@@ -17,7 +17,7 @@
 + v(xnext.r2p)={vcm} v(xnext.r2n)={vcm} v(xnext.vgp)={vcm} v(xnext.vgn)={vcm}
 + v(xnext.tp1)={vcm} v(xnext.tpm)={vcm} v(xnext.tp2)={vcm}
 + v(xnext.tn1)={vcm} v(xnext.tnm)={vcm} v(xnext.tn2)={vcm}
-+ v(xnext.sn1)={vcm} v(xnext.sn2)={vcm} v(xnext.sn3)={vcm} v(xnext.sn4)={vcm} v(xnext.snm)={vcm}
++ v(xnext.sn1)={vcm} v(xnext.sn2)={vcm} v(xnext.sn3)={vcm} v(xnext.sn4)={vcm} v(xnext.snm)={vcm} v(xnext.snv)={vcm}
 + v(xnext.sn5)={vcm} v(xnext.sn6)={vcm} v(xnext.sn7)={vcm} v(xnext.sn8)={vcm}
-+ v(xnext.sp1)={vcm} v(xnext.sp2)={vcm} v(xnext.sp3)={vcm} v(xnext.sp4)={vcm} v(xnext.spm)={vcm}
++ v(xnext.sp1)={vcm} v(xnext.sp2)={vcm} v(xnext.sp3)={vcm} v(xnext.sp4)={vcm} v(xnext.spm)={vcm} v(xnext.spv)={vcm}
 + v(xnext.sp5)={vcm} v(xnext.sp6)={vcm} v(xnext.sp7)={vcm} v(xnext.sp8)={vcm}

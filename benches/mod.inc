@@ -14,23 +14,7 @@
 .csparam vcm_nominal={vcm}
 .param rforce=1
 
-* supplies
-vdd vdd 0 {vdd}
-vss vss 0 0
-
-* references from on-chip buffers, each with its decoupling at the pin
-* vref: 100 ohm of closed-loop output resistance and 100 pF, which holds a
-* DAC edge's charge to about 1 mV and recovers in 10 ns. vcm: a lighter
-* buffer of 1 kOhm and 100 pF, since vcm carries almost no current.
-* The IP's pins are the nodes vref and vcm, behind the ammeters.
-vref_source vref_buffer 0 {vref}
-rref_source vref_buffer vref_decoupled 100
-cref_decoupling vref_decoupled 0 100p
-vref vref vref_decoupled 0
-vcm_source vcm_buffer 0 {vcm}
-rcm_source vcm_buffer vcm_decoupled 1k
-ccm_decoupling vcm_decoupled 0 100p
-vcm vcm vcm_decoupled 0
+.include mod_supplies.inc
 
 * clock through a 200 ohm source with 0.5 ns edges
 vclk clks 0 pulse(0 {vdd} {tclk/2} 0.5n 0.5n {tclk/2-0.5n} {tclk})
@@ -38,60 +22,7 @@ rclk clks clk 200
 
 * electrode: faradaic current across the double layer, Rs to the solution
 ifar ndl iin pwl(0 {-ilev} {(nlevel+0.5)*tclk} {-ilev} {(nlevel+0.5)*tclk+1n} {ilev})
-cdl iin ndl 20p
-rct iin ndl 1meg
-rs ndl nrs 10k
-vrs nsol nrs 0
-vsol nsol 0 {vcm}
-cin iin 0 5p
-
-* bench-only paths that hold the .ic nodes while DAC1 is measured, opened before conversion
-* Left alone, the integrators are open at DC and the latch rests at its symmetric point.
-vforce nforce 0 {vcm}
-rforce iin nforce {rforce}
-vhold nhold 0 {vcm}
-rhold_dum idum nhold {rforce}
-rhold_x1p xdut.x1p nhold {rforce}
-rhold_x1n xdut.x1n nhold {rforce}
-rhold_x2p xdut.x2p nhold {rforce}
-rhold_x2n xdut.x2n nhold {rforce}
-rset_q dout nset_q {rforce}
-vset_q nset_q 0 {vdd}
-rset_qb doutb nset_qb {rforce}
-vset_qb nset_qb 0 0
-
-* matched dummy cell
-cdl_d idum ndd 20p
-rct_d idum ndd 1meg
-rs_d ndd nsol 10k
-cin_d idum 0 5p
-
-xdut iin idum clk vcm vref dout doutb vdd vss rudel_modulator
-
-* output load, one gate each
-cl_dout dout 0 5f
-cl_doutb doutb 0 5f
-
-* seed the resistor arrays near vcm, away from res_xhigh_po's false operating points
-.nodeset v(xdut.xint1.d1)={vcm} v(xdut.xint1.d2)={vcm} v(xdut.xint1.d3)={vcm}
-+ v(xdut.xint1.u1)={vcm} v(xdut.xint1.u2)={vcm} v(xdut.xint1.u3)={vcm} v(xdut.xint1.u4)={vcm}
-+ v(xdut.xint1.u5)={vcm} v(xdut.xint1.u6)={vcm} v(xdut.xint1.u7)={vcm} v(xdut.xint1.u8)={vcm}
-+ v(xdut.xint1.u9)={vcm} v(xdut.xint1.u10)={vcm} v(xdut.xint1.u11)={vcm} v(xdut.xint1.u12)={vcm}
-+ v(xdut.xint1.u13)={vcm} v(xdut.xint1.u14)={vcm} v(xdut.xint1.u15)={vcm}
-+ v(xdut.xint2.r2p)={vcm} v(xdut.xint2.r2n)={vcm} v(xdut.xint2.vgp)={vcm} v(xdut.xint2.vgn)={vcm}
-+ v(xdut.xint2.tp1)={vcm} v(xdut.xint2.tpm)={vcm} v(xdut.xint2.tp2)={vcm}
-+ v(xdut.xint2.tn1)={vcm} v(xdut.xint2.tnm)={vcm} v(xdut.xint2.tn2)={vcm}
-+ v(xdut.xint2.sn1)={vcm} v(xdut.xint2.sn2)={vcm} v(xdut.xint2.sn3)={vcm} v(xdut.xint2.sn4)={vcm}
-+ v(xdut.xint2.sn5)={vcm} v(xdut.xint2.sn6)={vcm} v(xdut.xint2.sn7)={vcm} v(xdut.xint2.sn8)={vcm}
-+ v(xdut.xint2.snm)={vcm}
-+ v(xdut.xint2.sp1)={vcm} v(xdut.xint2.sp2)={vcm} v(xdut.xint2.sp3)={vcm} v(xdut.xint2.sp4)={vcm}
-+ v(xdut.xint2.sp5)={vcm} v(xdut.xint2.sp6)={vcm} v(xdut.xint2.sp7)={vcm} v(xdut.xint2.sp8)={vcm}
-+ v(xdut.xint2.spm)={vcm}
-
-* defined start: inputs and integrators at vcm, latch set
-.ic v(iin)={vcm} v(idum)={vcm} v(xdut.x1p)={vcm} v(xdut.x1n)={vcm}
-+ v(xdut.x2p)={vcm} v(xdut.x2n)={vcm} v(dout)={vdd} v(doutb)=0
-+ v(xdut.dac)=0 v(xdut.dacb)={vref} v(ndl)={vcm} v(ndd)={vcm}
+.include mod_loop.inc
 
 .control
 set num_threads=1
@@ -176,5 +107,5 @@ echo "ifs_ua = $&ifs_ua"
 echo "rdac1_kohm = $rdac1_text"
 
 * hand the waveforms to the post script
-wrdata mod.dat v(clk) v(dout) i(vrs) psupply
+wrdata mod.dat v(clk) v(dout) i(vrs) psupply x1 x2
 .endc

@@ -26,11 +26,11 @@ def main():
         raise SystemExit(f"error: {path} is missing")
     with path.open() as handle:
         names = handle.readline().split()
-    expected = ["time", "v(clk)", "v(dout)", "i(vrs)", "psupply"]
+    expected = ["time", "v(clk)", "v(dout)", "i(vrs)", "psupply", "x1", "x2"]
     if names != expected:
         raise SystemExit(f"error: {path} has columns {names}, expected {expected}")
     data = np.loadtxt(path, skiprows=1)
-    time, _, dout, input_current, power = data.T
+    time, _, dout, input_current, power, _, _ = data.T
     print(f"mod: read {time.size} points up to {time[-1] * 1e6:.3f} us")
 
     # read the full scale that the deck measured at its operating point

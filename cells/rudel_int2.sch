@@ -50,7 +50,7 @@ T {C2 0.75 pF, bottom plate on the driven side: x2 peak about 0.3 V at ff_hot an
 T {C2 0.75 pF, as C1} 170 2090 0 0 0.2 0.2 {}
 T {T arm Ra = 2 units} 970 2090 0 0 0.2 0.2 {}
 T {second unit} 1770 2090 0 0 0.2 0.2 {}
-T {T shunt 5.17k: Reff = 2.13 MOhm, a2/(a1 c1) = 1.8, centred with the resonator on the silicon spread} 2570 2090 0 0 0.2 0.2 {}
+T {T shunt 6.2k: Reff = 1.82 MOhm, a2/(a1 c1) = 2.1, centred on the model's SNDR at ss_cold and ff_hot in silicon} 2570 2090 0 0 0.2 0.2 {}
 T {T arm Rb = 2 units} 3370 2090 0 0 0.2 0.2 {}
 T {second unit} 170 2310 0 0 0.2 0.2 {}
 T {T arm Ra = 2 units} 970 2310 0 0 0.2 0.2 {}
@@ -72,7 +72,7 @@ T {on feeds iin and op feeds idum, so x2 > 0 draws charge from x1: a resonator, 
 T {2 MOhm units of 0p35 x 271.2 um, the same unit in every arm so that the T ratio tracks} 40 3920 0 0 0.3 0.3 {}
 T {x2 arm from on, 5 units: 10M, so the T loads OTA2 with only 11.7 MOhm} 170 3990 0 0 0.2 0.2 {}
 T {second unit} 970 3990 0 0 0.2 0.2 {}
-T {shunt 2M to vcm: Reff = 10M + 10M + 10M x 10M/2M = 70 MOhm, g = 3.6e-4} 170 4210 0 0 0.2 0.2 {}
+T {shunt 3M to vcm, a unit and two in parallel: Reff = 10M + 10M + 10M x 10M/3M = 53 MOhm, g = 4.8e-4} 170 4210 0 0 0.2 0.2 {}
 T {arm into iin, 5 units: 4kT/R of 11.7 MOhm, 11 pA a side} 970 4210 0 0 0.2 0.2 {}
 T {second unit} 1770 4210 0 0 0.2 0.2 {}
 T {x2 arm from op, as R19 to R23} 970 4430 0 0 0.2 0.2 {}
@@ -271,7 +271,7 @@ C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1700 2130 0 0 {name=R10 L=15.85 model=res
 C {devices/lab_pin.sym} 1700 2100 0 0 {name=l148 sig_type=std_logic lab=tp1}
 C {devices/lab_pin.sym} 1700 2160 0 0 {name=l149 sig_type=std_logic lab=tpm}
 C {devices/lab_pin.sym} 1680 2130 0 1 {name=l150 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 2500 2130 0 0 {name=R11 L=14.58 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 2500 2130 0 0 {name=R11 L=17.56 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2500 2100 0 0 {name=l151 sig_type=std_logic lab=tpm}
 C {devices/lab_pin.sym} 2500 2160 0 0 {name=l152 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 2480 2130 0 1 {name=l153 sig_type=std_logic lab=vss}
@@ -291,7 +291,7 @@ C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1700 2350 0 0 {name=R15 L=15.85 model=res
 C {devices/lab_pin.sym} 1700 2320 0 0 {name=l163 sig_type=std_logic lab=tn1}
 C {devices/lab_pin.sym} 1700 2380 0 0 {name=l164 sig_type=std_logic lab=tnm}
 C {devices/lab_pin.sym} 1680 2350 0 1 {name=l165 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 2500 2350 0 0 {name=R16 L=14.58 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 2500 2350 0 0 {name=R16 L=17.56 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2500 2320 0 0 {name=l166 sig_type=std_logic lab=tnm}
 C {devices/lab_pin.sym} 2500 2380 0 0 {name=l167 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 2480 2350 0 1 {name=l168 sig_type=std_logic lab=vss}
@@ -363,7 +363,7 @@ C {devices/lab_pin.sym} 3300 4060 0 0 {name=l218 sig_type=std_logic lab=snm}
 C {devices/lab_pin.sym} 3280 4030 0 1 {name=l219 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 4250 0 0 {name=R24 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 4220 0 0 {name=l220 sig_type=std_logic lab=snm}
-C {devices/lab_pin.sym} 100 4280 0 0 {name=l221 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 100 4280 0 0 {name=l221 sig_type=std_logic lab=snv}
 C {devices/lab_pin.sym} 80 4250 0 1 {name=l222 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 4250 0 0 {name=R25 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 4220 0 0 {name=l223 sig_type=std_logic lab=snm}
@@ -407,7 +407,7 @@ C {devices/lab_pin.sym} 100 4720 0 0 {name=l251 sig_type=std_logic lab=spm}
 C {devices/lab_pin.sym} 80 4690 0 1 {name=l252 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 4690 0 0 {name=R35 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 4660 0 0 {name=l253 sig_type=std_logic lab=spm}
-C {devices/lab_pin.sym} 900 4720 0 0 {name=l254 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 900 4720 0 0 {name=l254 sig_type=std_logic lab=spv}
 C {devices/lab_pin.sym} 880 4690 0 1 {name=l255 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1700 4690 0 0 {name=R36 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1700 4660 0 0 {name=l256 sig_type=std_logic lab=spm}
@@ -437,3 +437,21 @@ C {devices/lab_pin.sym} 2500 4880 0 0 {name=l273 sig_type=std_logic lab=res_idum
 C {devices/lab_pin.sym} 2500 4940 0 0 {name=l274 sig_type=std_logic lab=vss}
 C {devices/iopin.sym} 3300 4910 0 0 {name=p275 lab=res_iin}
 C {devices/iopin.sym} 100 5130 0 0 {name=p276 lab=res_idum}
+T {shunt of the iin T-network, parallel pair} 170 5310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 5350 0 0 {name=R41 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 100 5320 0 0 {name=l277 sig_type=std_logic lab=snv}
+C {devices/lab_pin.sym} 100 5380 0 0 {name=l278 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 80 5350 0 1 {name=l279 sig_type=std_logic lab=vss}
+T {shunt of the idum T-network, parallel pair} 1770 5310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1700 5350 0 0 {name=R42 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1700 5320 0 0 {name=l280 sig_type=std_logic lab=spv}
+C {devices/lab_pin.sym} 1700 5380 0 0 {name=l281 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1680 5350 0 1 {name=l282 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 5350 0 0 {name=R43 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 5320 0 0 {name=l283 sig_type=std_logic lab=snv}
+C {devices/lab_pin.sym} 900 5380 0 0 {name=l284 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 880 5350 0 1 {name=l285 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2500 5350 0 0 {name=R44 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2500 5320 0 0 {name=l286 sig_type=std_logic lab=spv}
+C {devices/lab_pin.sym} 2500 5380 0 0 {name=l287 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 2480 5350 0 1 {name=l288 sig_type=std_logic lab=vss}

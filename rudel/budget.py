@@ -59,9 +59,9 @@ class Design:
     cint: float = 5e-12
     r2: float = 100e3
     c2: float = 0.75e-12
-    loop_ratio: float = 1.8
+    loop_ratio: float = 2.1
     resonator_x2_arm: float = 10e6
-    resonator_shunt: float = 2e6
+    resonator_shunt: float = 3e6
     resonator_input_arm: float = 10e6
     arm: float = 100e3
     c_gs: float = 1e-12

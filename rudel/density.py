@@ -110,6 +110,35 @@ def density_error_pct(bits, input_means, ifs, settle, count):
     return float(100 * abs(density - current / ifs))
 
 
+def balanced_density(bits, x1_start_v, x1_end_v, cint_f, ifs_a, period_s,
+                     x2_mean_v=0.0, rres_ohm=np.inf):
+    """Mean of a +1/-1 window corrected by the first integrator's charge.
+
+    Over N clocks Cint (x1_end - x1_start) = N T (mean(Iin) - IFS mean(b) -
+    mean(x2)/Rres), because b = +1 takes IFS out of iin, the resonator takes
+    x2/Rres, and a current into iin raises x1. The window's mean of b plus
+    Cint (x1_end - x1_start)/(N T IFS) plus mean(x2)/(Rres IFS) is therefore
+    the input's mean in units of full scale, whatever the window's length.
+    x1_start is x1 at the window's first decision and x1_end at the decision
+    after its last; x2_mean_v is x2's mean over the window.
+    """
+    window = _values(bits, "bitstream")
+    if not np.all(np.abs(window) == 1):
+        raise ValueError("bitstream holds values other than +1 and -1")
+    for name, value in (("Cint", cint_f), ("full scale", ifs_a), ("clock period", period_s)):
+        if not (np.isfinite(value) and value > 0):
+            raise ValueError(f"{name} must be positive, got {value}")
+    for name, value in (("x1 at the start", x1_start_v), ("x1 at the end", x1_end_v)):
+        if not np.isfinite(value):
+            raise ValueError(f"{name} is {value}")
+    if not (np.isfinite(x2_mean_v) and rres_ohm > 0):
+        raise ValueError(f"resonator term needs a finite x2 mean and a positive Rres, "
+                         f"got {x2_mean_v} and {rres_ohm}")
+    charge = cint_f * (x1_end_v - x1_start_v)
+    return float(window.mean() + charge / (window.size * period_s * ifs_a)
+                 + x2_mean_v / (rres_ohm * ifs_a))
+
+
 def worst(errors):
     """Name and value of the largest error in a mapping."""
     if not errors:

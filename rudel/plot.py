@@ -25,7 +25,7 @@ def main(argv):
 
     # read the run
     data = np.loadtxt(run / "mod.dat", skiprows=1)
-    time, _, dout, input_current, _ = data.T
+    time, _, dout, input_current = data.T[:4]
     ifs = float((run / "mod.ifs").read_text().split()[0])
     vdd = float(np.max(dout))
     count = 2 * LEVEL_CLOCKS

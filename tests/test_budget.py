@@ -107,9 +107,9 @@ def test_resonator_resistance_for_a_coefficient():
 
 
 def test_resonator_of_the_design():
-    assert DESIGN.resonator_reff == pytest.approx(10e6 + 10e6 + 10e6 * 10e6 / 2e6)
-    assert DESIGN.resonator == pytest.approx(3.633e-4, rel=1e-3)
-    assert DESIGN.resonator_noise_resistance == pytest.approx(10e6 + 10e6 / 6)
+    assert DESIGN.resonator_reff == pytest.approx(10e6 + 10e6 + 10e6 * 10e6 / 3e6)
+    assert DESIGN.resonator == pytest.approx(4.768e-4, rel=1e-3)
+    assert DESIGN.resonator_noise_resistance == pytest.approx(10e6 + 10e6 * 3e6 / 13e6)
 
 
 def test_t_network_noise_resistance_with_the_driven_end_held():
@@ -144,7 +144,7 @@ def test_x2_swing_at_half_and_most_of_full_scale():
 
 def test_corner_design_scales_the_ratio_and_the_resonator():
     hot = budget.corner_design(corner("ff_hot"))
-    assert hot.loop_ratio == pytest.approx(1.8 * 0.85 * 0.885)
+    assert hot.loop_ratio == pytest.approx(2.1 * 0.85 * 0.885)
     assert hot.resonator == pytest.approx(DESIGN.resonator / (0.85 * 0.885)**2)
     cold = budget.corner_design(corner("ss_cold"), silicon=True)
     assert cold.resonator == pytest.approx(budget.corner_resonator(DESIGN.resonator,
@@ -155,8 +155,8 @@ def test_corner_design_scales_the_ratio_and_the_resonator():
 def test_x2_swing_over_the_levels_grows_at_fast_and_hot():
     swings = {item.name: budget.level_step_swing(budget.corner_design(item)) for item in CORNERS}
     assert swings["ss_cold"][1] < swings["tt"][1] < swings["ff_hot"][1]
-    assert 0.10 < swings["tt"][1] < 0.16
-    assert 0.25 < swings["ff_hot"][1] < 0.36
+    assert 0.13 < swings["tt"][1] < 0.19
+    assert 0.19 < swings["ff_hot"][1] < 0.27
 
 
 # Input noise

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from rudel import density
+from rudel import budget, density
 
 PERIOD = 97.65625e-9
 FIRST_EDGE = 20e-9
@@ -199,3 +199,93 @@ def test_non_positive_full_scale_fails(ifs):
     _, stream, means = measure(0.5)
     with pytest.raises(ValueError, match="full scale"):
         density.density_error_pct(stream, means, ifs, SETTLE, COUNT)
+
+
+# Charge-balanced density of a short window
+
+def ideal_loop_volts(level, clocks, resonator=0.0):
+    """The budget's CT loop at typical with a DC input at level of full scale, x1 in volts."""
+    design = budget.DESIGN
+    a1 = budget.a1_coefficient(design.rdac1, design.cint, design.fs)
+    c1 = budget.c1_coefficient(design.r2, design.c2, design.fs)
+    bits, x1, x2 = budget.ideal_loop(np.full(clocks + 1, level), design.loop_ratio * a1 * c1,
+                                     a1, c1, resonator)
+    unit = design.vref - design.vcm
+    if resonator:
+        return bits[:clocks], unit * x1, unit / design.rdac1, unit * x2
+    return bits[:clocks], unit * x1, unit / design.rdac1
+
+
+@pytest.mark.parametrize("level", [0.123456, -0.3141, 0.5, 0.77])
+def test_balanced_density_recovers_the_input_in_200_clocks(level):
+    design = budget.DESIGN
+    bits, x1, ifs = ideal_loop_volts(level, SETTLE + COUNT)
+    window = bits[SETTLE:]
+    balanced = density.balanced_density(window, x1[SETTLE], x1[SETTLE + COUNT], design.cint,
+                                        ifs, 1 / design.fs)
+    plain = window.mean()
+    print(f"level {level:+.6f}: plain {plain - level:+.2e}, balanced {balanced - level:+.2e}")
+    assert balanced == pytest.approx(level, abs=1e-9)
+    if level in (0.123456, -0.3141):
+        assert abs(plain - level) > 1e-3
+
+
+def test_balanced_density_with_the_resonator_stays_far_below_one_bit():
+    # The resonator's current x2/Rres leaves iin. Its term, taken from x2 at the
+    # clock edges (trapezoidal mean), brings the estimate within 1e-4, while
+    # leaving it out costs about 1e-3 against the 1/200 of one bit.
+    design = budget.DESIGN
+    rres = design.resonator_reff
+    for level in (0.123456, 0.5, -0.77):
+        bits, x1, ifs, x2 = ideal_loop_volts(level, SETTLE + COUNT, design.resonator)
+        edges = x2[SETTLE:SETTLE + COUNT + 1]
+        x2_mean = (edges[1:] + edges[:-1]).mean() / 2
+        without = density.balanced_density(bits[SETTLE:], x1[SETTLE], x1[SETTLE + COUNT],
+                                           design.cint, ifs, 1 / design.fs)
+        balanced = density.balanced_density(bits[SETTLE:], x1[SETTLE], x1[SETTLE + COUNT],
+                                            design.cint, ifs, 1 / design.fs, x2_mean, rres)
+        print(f"level {level:+.6f}: balanced {balanced - level:+.2e}, "
+              f"without the resonator term {without - level:+.2e}")
+        assert abs(balanced - level) < 1e-4
+        assert abs(without - level) < 5e-3
+
+
+def test_balanced_density_sign_follows_the_loop():
+    # Ten clocks of b = +1 take 10 IFS T out of iin; 1.2 IFS in raises x1 by
+    # 2 IFS T/Cint, so the input was 1.2 of full scale.
+    cint, ifs, period = 5e-12, 1.6e-6, 1 / 10.24e6
+    rise = 10 * 0.2 * ifs * period / cint
+    assert density.balanced_density(np.ones(10), 0.01, 0.01 + rise, cint, ifs, period) == \
+        pytest.approx(1.2)
+    assert density.balanced_density(-np.ones(10), 0.0, -rise, cint, ifs, period) == \
+        pytest.approx(-1.2)
+
+
+def test_balanced_density_with_the_wrong_sign_misses():
+    design = budget.DESIGN
+    bits, x1, ifs = ideal_loop_volts(0.123456, SETTLE + COUNT)
+    window = bits[SETTLE:]
+    balanced = density.balanced_density(window, x1[SETTLE], x1[SETTLE + COUNT], design.cint,
+                                        ifs, 1 / design.fs)
+    swapped = density.balanced_density(window, x1[SETTLE + COUNT], x1[SETTLE], design.cint,
+                                       ifs, 1 / design.fs)
+    assert abs(swapped - 0.123456) > 1 / COUNT
+    assert abs(balanced - 0.123456) < 1e-9
+
+
+@pytest.mark.parametrize("bits", [[], [1, 0, -1], [1, np.nan, -1], [1, 0.5, -1]])
+def test_balanced_density_rejects_a_bad_stream(bits):
+    with pytest.raises(ValueError):
+        density.balanced_density(bits, 0.0, 0.0, 5e-12, 1.6e-6, 1e-7)
+
+
+@pytest.mark.parametrize("cint, ifs, period", [(0.0, 1.6e-6, 1e-7), (5e-12, -1.6e-6, 1e-7),
+                                               (5e-12, 1.6e-6, float("nan"))])
+def test_balanced_density_rejects_bad_scales(cint, ifs, period):
+    with pytest.raises(ValueError, match="positive"):
+        density.balanced_density([1, -1], 0.0, 0.0, cint, ifs, period)
+
+
+def test_balanced_density_rejects_a_missing_state():
+    with pytest.raises(ValueError, match="x1"):
+        density.balanced_density([1, -1], float("nan"), 0.0, 5e-12, 1.6e-6, 1e-7)

@@ -1,0 +1,115 @@
+"""Model against transistors: density at -0.5 and +0.5 of full scale."""
+
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from rudel import density, model, params  # noqa: E402
+
+PERIOD = 1 / 10.24e6
+FIRST_EDGE = PERIOD / 2
+SETTLE = 50
+MEASURED = 200
+LEVEL_CLOCKS = SETTLE + MEASURED
+COLUMNS = ["time", "v(clk)", "v(dout)", "i(vrs)", "psupply", "x1", "x2"]
+
+
+def run_transistors(run, header, netlist):
+    """Run the mod bench's deck on the cells of this bench, as mod does."""
+    deck = run / "agree_mod.sp"
+    deck.write_text("* RUDEL agree, the transistor modulator\n"
+                    f".include {header}\n"
+                    f".include {netlist}\n"
+                    ".param ilevel=0\n"
+                    f".include {ROOT / 'benches' / 'mod.inc'}\n"
+                    ".end\n")
+    log = run / "agree_mod.log"
+    with log.open("w") as handle:
+        status = subprocess.run(["ngspice", "-b", str(deck)], cwd=run, stdout=handle,
+                                stderr=subprocess.STDOUT).returncode
+    text = log.read_text(errors="replace")
+    if status != 0:
+        raise SystemExit(f"error: the transistor run failed (exit {status}), see {log}")
+    for marker in ("error", "timestep too small", "simulation(s) aborted", "no such vector"):
+        if marker in text.lower():
+            raise SystemExit(f"error: the transistor run reports '{marker}', see {log}")
+    return log
+
+
+def read_record(run, vdd):
+    """Bits, input current, x1 and x2 of the transistor run, one value a clock."""
+    path = run / "mod.dat"
+    if not path.is_file():
+        raise SystemExit(f"error: {path} is missing")
+    with path.open() as handle:
+        names = handle.readline().split()
+    if names != COLUMNS:
+        raise SystemExit(f"error: {path} has columns {names}, expected {COLUMNS}")
+    data = np.loadtxt(path, skiprows=1)
+    time, _, dout, current, _, x1, x2 = data.T
+    count = 2 * LEVEL_CLOCKS
+    bits = density.sample_bits(time, dout, PERIOD, FIRST_EDGE, PERIOD / 2,
+                               vdd / 2, 0.2 * vdd, count)
+    currents = density.clock_means(time, current, PERIOD, FIRST_EDGE, count)
+    edges = FIRST_EDGE + PERIOD * np.arange(count + 1)
+    if edges[-1] > time[-1]:
+        raise SystemExit("error: the transistor record ends before its last clock edge")
+    x1_edges = np.interp(edges, time, x1)
+    x2_edges = np.interp(edges, time, x2)
+    ifs = float((run / "mod.ifs").read_text().split()[0])
+    return bits, currents, x1_edges, x2_edges, ifs
+
+
+def edge_mean(values):
+    """Mean over a window from its values at the clock edges, trapezoidal."""
+    return float((values[1:] + values[:-1]).mean() / 2)
+
+
+def main():
+    run = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # block parameters at this corner, at the resistor values that ngspice simulates
+    block = params.from_signoff()
+    print("agree: resistors at the values that the transistors simulate "
+          "(res_xhigh_po at its 27 C value, no silicon temperature factor)")
+
+    # transistor run, then the same record for the model
+    run_transistors(run, header, netlist)
+    bits, currents, x1_tr, x2_tr, ifs = read_record(run, vdd)
+    start = {"x1_v": float(x1_tr[0]), "x2_v": float(x2_tr[0]), "bit": 1}
+    # one more clock, so that the model's x1 at the last window's end exists
+    result = model.run(block, np.append(currents, currents[-1]), noise=False, seed=1,
+                       start=start)
+
+    # densities with the charge-balance correction, each level's measured window
+    worst = 0.0
+    for name, first in (("neg", 0), ("pos", LEVEL_CLOCKS)):
+        lo = first + SETTLE
+        hi = first + LEVEL_CLOCKS
+        transistors = density.balanced_density(bits[lo:hi], x1_tr[lo], x1_tr[hi],
+                                               block["cint_f"], ifs, PERIOD,
+                                               edge_mean(x2_tr[lo:hi + 1]), block["rres_ohm"])
+        modelled = density.balanced_density(result["bits"][lo:hi], result["x1_v"][lo],
+                                            result["x1_v"][hi], block["cint_f"], ifs, PERIOD,
+                                            edge_mean(result["x2_v"][lo:hi + 1]),
+                                            block["rres_ohm"])
+        diff = 100 * abs(transistors - modelled)
+        worst = max(worst, diff)
+        print(f"agree: level {name}: transistors {transistors:+.5f}, model {modelled:+.5f}, "
+              f"input {currents[lo:hi].mean() / ifs:+.5f} of IFS {ifs * 1e6:.4f} uA")
+        print(f"diff_{name}_pct = {diff:.4f}")
+    print(f"diff_pct = {worst:.4f}")
+    (run / "agree.json").write_text(json.dumps({"diff_pct": worst}) + "\n")
+
+
+if __name__ == "__main__":
+    main()

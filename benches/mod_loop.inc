@@ -1,0 +1,55 @@
+* RUDEL modulator bench, electrode, holds and the modulator
+cdl iin ndl 20p
+rct iin ndl 1meg
+rs ndl nrs 10k
+vrs nsol nrs 0
+vsol nsol 0 {vcm}
+cin iin 0 5p
+
+* bench-only paths that hold the .ic nodes while DAC1 is measured, opened before conversion
+* Left alone, the integrators are open at DC and the latch rests at its symmetric point.
+vforce nforce 0 {vcm}
+rforce iin nforce {rforce}
+vhold nhold 0 {vcm}
+rhold_dum idum nhold {rforce}
+rhold_x1p xdut.x1p nhold {rforce}
+rhold_x1n xdut.x1n nhold {rforce}
+rhold_x2p xdut.x2p nhold {rforce}
+rhold_x2n xdut.x2n nhold {rforce}
+rset_q dout nset_q {rforce}
+vset_q nset_q 0 {vdd}
+rset_qb doutb nset_qb {rforce}
+vset_qb nset_qb 0 0
+
+* matched dummy cell
+cdl_d idum ndd 20p
+rct_d idum ndd 1meg
+rs_d ndd nsol 10k
+cin_d idum 0 5p
+
+xdut iin idum clk vcm vref dout doutb vdd vss rudel_modulator
+
+* output load, one gate each
+cl_dout dout 0 5f
+cl_doutb doutb 0 5f
+
+* seed the resistor arrays near vcm, away from res_xhigh_po's false operating points
+.nodeset v(xdut.xint1.d1)={vcm} v(xdut.xint1.d2)={vcm} v(xdut.xint1.d3)={vcm}
++ v(xdut.xint1.u1)={vcm} v(xdut.xint1.u2)={vcm} v(xdut.xint1.u3)={vcm} v(xdut.xint1.u4)={vcm}
++ v(xdut.xint1.u5)={vcm} v(xdut.xint1.u6)={vcm} v(xdut.xint1.u7)={vcm} v(xdut.xint1.u8)={vcm}
++ v(xdut.xint1.u9)={vcm} v(xdut.xint1.u10)={vcm} v(xdut.xint1.u11)={vcm} v(xdut.xint1.u12)={vcm}
++ v(xdut.xint1.u13)={vcm} v(xdut.xint1.u14)={vcm} v(xdut.xint1.u15)={vcm}
++ v(xdut.xint2.r2p)={vcm} v(xdut.xint2.r2n)={vcm} v(xdut.xint2.vgp)={vcm} v(xdut.xint2.vgn)={vcm}
++ v(xdut.xint2.tp1)={vcm} v(xdut.xint2.tpm)={vcm} v(xdut.xint2.tp2)={vcm}
++ v(xdut.xint2.tn1)={vcm} v(xdut.xint2.tnm)={vcm} v(xdut.xint2.tn2)={vcm}
++ v(xdut.xint2.sn1)={vcm} v(xdut.xint2.sn2)={vcm} v(xdut.xint2.sn3)={vcm} v(xdut.xint2.sn4)={vcm}
++ v(xdut.xint2.sn5)={vcm} v(xdut.xint2.sn6)={vcm} v(xdut.xint2.sn7)={vcm} v(xdut.xint2.sn8)={vcm}
++ v(xdut.xint2.snm)={vcm} v(xdut.xint2.snv)={vcm}
++ v(xdut.xint2.sp1)={vcm} v(xdut.xint2.sp2)={vcm} v(xdut.xint2.sp3)={vcm} v(xdut.xint2.sp4)={vcm}
++ v(xdut.xint2.sp5)={vcm} v(xdut.xint2.sp6)={vcm} v(xdut.xint2.sp7)={vcm} v(xdut.xint2.sp8)={vcm}
++ v(xdut.xint2.spm)={vcm} v(xdut.xint2.spv)={vcm}
+
+* defined start: inputs and integrators at vcm, latch set
+.ic v(iin)={vcm} v(idum)={vcm} v(xdut.x1p)={vcm} v(xdut.x1n)={vcm}
++ v(xdut.x2p)={vcm} v(xdut.x2n)={vcm} v(dout)={vdd} v(doutb)=0
++ v(xdut.dac)=0 v(xdut.dacb)={vref} v(ndl)={vcm} v(ndd)={vcm}

@@ -1,0 +1,111 @@
+Second integrator resistors and capacitance for the model
+.option num_threads=1
+
+* The run folder holds these two, which include the corner's header and cells
+.include params_header.inc
+.include params_cells.inc
+
+* Power the cell from the bias, with an input diode standing in for int1 on ib1
+vdd vdd 0 {vdd}
+vss vss 0 0
+vcm vcm 0 {vcm}
+xbias ib1 ib2 vdd vss rudel_bias
+xload1 ib1 ib1 vss vss sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0
+
+* Drive x1, the DAC ports, both C2 and x2, and hold the resonator's ends
+* Every node around the resistors is held, so each source below measures
+* one network at a time.
+vxp xp 0 dc {vcm}
+vxn xn 0 dc {vcm}
+vdac dac 0 dc {vcm}
+vdacb dacb 0 dc {vcm}
+vhold_fbp fbp 0 dc {vcm}
+vhold_fbn fbn 0 dc {vcm} ac 0
+vhold_op op 0 dc {vcm}
+vhold_on on 0 dc {vcm}
+vhold_res_iin res_iin 0 dc {vcm}
+vhold_res_idum res_idum 0 dc {vcm}
+
+xdut xp xn dac dacb vcm op on fbp fbn cmc cmc ib2 res_iin res_idum vdd vss rudel_int2
+
+* Hold the summing nodes at vcm
+vsum_p xdut.vgp 0 dc {vcm} ac 0
+vsum_n xdut.vgn 0 {vcm}
+
+* Seed the T-networks and the resonator arms near vcm
+.nodeset v(xdut.tp1)={vcm} v(xdut.tpm)={vcm} v(xdut.tp2)={vcm} v(xdut.tn1)={vcm}
++ v(xdut.tnm)={vcm} v(xdut.tn2)={vcm} v(xdut.r2p)={vcm} v(xdut.r2n)={vcm}
++ v(xdut.sn1)={vcm} v(xdut.sn2)={vcm} v(xdut.sn3)={vcm} v(xdut.sn4)={vcm} v(xdut.snm)={vcm} v(xdut.snv)={vcm}
++ v(xdut.sn5)={vcm} v(xdut.sn6)={vcm} v(xdut.sn7)={vcm} v(xdut.sn8)={vcm}
++ v(xdut.sp1)={vcm} v(xdut.sp2)={vcm} v(xdut.sp3)={vcm} v(xdut.sp4)={vcm} v(xdut.spm)={vcm} v(xdut.spv)={vcm}
++ v(xdut.sp5)={vcm} v(xdut.sp6)={vcm} v(xdut.sp7)={vcm} v(xdut.sp8)={vcm}
+
+.csparam vcm_level={vcm}
+.csparam vref_level={vref}
+
+.control
+set num_threads=1
+save i(vsum_p) i(vhold_res_iin)
+let vplus = vcm_level + 0.1
+let vminus = vcm_level - 0.1
+set vplus = "$&vplus"
+set vminus = "$&vminus"
+set vrest = "$&vcm_level"
+set vtop = "$&vref_level"
+
+* Measure R2 from x1p to the summing node, 0.1 V either way
+alter vxp dc = $vplus
+op
+set iplus = "$&i(vsum_p)"
+alter vxp dc = $vminus
+op
+let r2_ohm = 0.2 / (($iplus) - i(vsum_p))
+echo "r2_ohm = $&r2_ohm"
+alter vxp dc = $vrest
+
+* Measure DAC2 between dac's two levels, 0 and vref
+alter vdac dc = $vtop
+op
+set iplus = "$&i(vsum_p)"
+alter vdac dc = 0
+op
+let rdac2_ohm = $vtop / (($iplus) - i(vsum_p))
+echo "rdac2_ohm = $&rdac2_ohm"
+alter vdac dc = $vrest
+
+* Measure the resonator from x2n to iin, 0.1 V either way
+alter vhold_on dc = $vplus
+op
+set iplus = "$&i(vhold_res_iin)"
+alter vhold_on dc = $vminus
+op
+let rres_ohm = 0.2 / (($iplus) - i(vhold_res_iin))
+echo "rres_ohm = $&rres_ohm"
+alter vhold_on dc = $vrest
+
+* Drive fbn, the current into the summing node is C2's
+alter @vhold_fbn[acmag] = 1
+ac dec 10 100k 10meg
+let f = real(frequency)
+let c2 = imag(i(vsum_p)) / (2*pi*f)
+let k = 0
+while f[$&k] < 1meg
+  let k = k + 1
+end
+let c2_f = c2[$&k]
+echo "c2_f = $&c2_f"
+
+* Drive the summing node, less C2, for the rest of its capacitance
+alter @vhold_fbn[acmag] = 0
+alter @vsum_p[acmag] = 1
+ac dec 10 100k 10meg
+let f = real(frequency)
+let csum = imag(-i(vsum_p)) / (2*pi*f)
+let k = 0
+while f[$&k] < 1meg
+  let k = k + 1
+end
+let csum_f = csum[$&k]
+echo "csum_f = $&csum_f"
+.endc
+.end
