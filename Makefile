@@ -7,7 +7,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist budget sim test crossings recovery clean
+.PHONY: all netlist budget sim test crossings recovery noise-compare clean
 
 all: netlist layout extract model
 
@@ -44,6 +44,13 @@ test: netlist layout extract model
 # the whole modulator at +-1 uA at the slow corner
 crossings: netlist layout extract
 	signoff run crossings/rudel_crossings.toml
+
+# The budget's noise equation against the noise bench at each corner, from a
+# finished signoff run of signoff/rudel.toml; RUN names that run
+NOISE_VALUES ?= build/signoff/rudel/spec/values.csv
+noise-compare:
+	@test -n "$(RUN)" || { echo "error: give RUN=\"the run that made $(NOISE_VALUES)\""; exit 1; }
+	$(PYTHON) -m rudel.noise_compare $(NOISE_VALUES) "$(RUN)" doc/noise_comparison.rst
 
 # Recovery after power-up, an overload of +-1.2 of full scale and a stopped
 # clock, on transistors at the three corners

@@ -14,20 +14,57 @@ from rudel import density, model, params  # noqa: E402
 
 PERIOD = 1 / 10.24e6
 FIRST_EDGE = PERIOD / 2
+# 50 settling and 100 measured clocks a level, against the mod bench's 200
+# The charge-balance correction resolves a 100-clock window far below one bit,
+# and the shorter record keeps the three agree runs out of the CI's second wave.
 SETTLE = 50
-MEASURED = 200
+MEASURED = 100
 LEVEL_CLOCKS = SETTLE + MEASURED
 COLUMNS = ["time", "v(clk)", "v(dout)", "i(vrs)", "psupply", "x1", "x2"]
+MOD_LEVEL_CLOCKS = 250
+MOD_SETTLE = 50
+
+
+def shortened_mod_deck():
+    """The mod bench's deck with LEVEL_CLOCKS a level, its windows moved to match."""
+    text = (ROOT / "benches" / "mod.inc").read_text()
+
+    def edge(clocks):
+        return f"{(clocks + 0.5) * PERIOD * 1e6:.5f}u"
+
+    def window(first, last):
+        return f"from={edge(first)} to={edge(last)}"
+
+    end = f"{((2 * LEVEL_CLOCKS + 0.5) * PERIOD + 23e-9) * 1e6:.4f}u"
+    old_end = f"{((2 * MOD_LEVEL_CLOCKS + 0.5) * PERIOD + 23e-9) * 1e6:.1f}u"
+    changes = [
+        (".include ../spice/rudel_modulator.spice\n", ".include rudel_modulator.spice\n"),
+        (f".param nlevel={MOD_LEVEL_CLOCKS}\n", f".param nlevel={LEVEL_CLOCKS}\n"),
+        (f"tran 1n {old_end} 0 0.2n\n", f"tran 1n {end} 0 0.2n\n"),
+        (f"tran 1n {old_end} 0 0.19n\n", f"tran 1n {end} 0 0.19n\n"),
+        (window(MOD_SETTLE, MOD_LEVEL_CLOCKS), window(SETTLE, LEVEL_CLOCKS)),
+        (window(MOD_LEVEL_CLOCKS + MOD_SETTLE, 2 * MOD_LEVEL_CLOCKS),
+         window(LEVEL_CLOCKS + SETTLE, 2 * LEVEL_CLOCKS)),
+    ]
+    for old, new in changes:
+        if old not in text:
+            raise SystemExit(f"error: benches/mod.inc no longer holds '{old.strip()}'")
+        text = text.replace(old, new)
+    return text
 
 
 def run_transistors(run, header, netlist):
-    """Run the mod bench's deck on the cells of this bench, as mod does."""
+    """Run the mod bench's deck, shortened, on the cells of this bench."""
+    (run / "agree_mod.inc").write_text(shortened_mod_deck())
+    for part in ("mod_supplies.inc", "mod_loop.inc"):
+        (run / part).write_text((ROOT / "benches" / part).read_text())
+    (run / "rudel_modulator.spice").write_text((ROOT / "spice" / "rudel_modulator.spice").read_text())
     deck = run / "agree_mod.sp"
     deck.write_text("* RUDEL agree, the transistor modulator\n"
                     f".include {header}\n"
                     f".include {netlist}\n"
                     ".param ilevel=0\n"
-                    f".include {ROOT / 'benches' / 'mod.inc'}\n"
+                    ".include agree_mod.inc\n"
                     ".end\n")
     log = run / "agree_mod.log"
     with log.open("w") as handle:

@@ -10,6 +10,13 @@ modulator at -1.069 uA and +1.069 uA at ss_cold, which is 0.77 of the full
 scale measured there, the share that 1 uA has in silicon at 0 C. The crossings
 are not part of CI.
 
+The figures here predate commit e0d1b40, which re-centred the loop (DAC2's
+shunt from 14.58 to 17.56 um and a 3 MOhm resonator shunt in rudel_int2).
+``make crossings`` was not run again on that change, so the rows of the
+second integrator (loop2_pm, cmfb2_pm, dac2_delay) and the +-1 uA runs stand
+for the earlier circuit; the first integrator, comparator and bias are
+unchanged.
+
 .. list-table:: Crossings
    :header-rows: 1
 

@@ -114,7 +114,8 @@ sim`` runs of the bench named while the fix was made.
      - The project row ``dac2_delay`` (at most 1 ns) on the ``dac2`` bench, which
        also prints the delay of a plain resistor of the same 1.93 MOhm: 2.6 ns
        at tt and 3.6 ns at ss_cold, against 0.10 and 0.13 ns for the T-network
-       (CI run on commit 1981525). The model's DAC2 delay is pending.
+       (CI run on commit 1981525). The model takes DAC2's delay from the
+       block decks (0.09 ns at tt).
    * - C2
      - Rise and fall skew of the single-ended DAC1 adds distortion that the
        model leaves out.
@@ -125,12 +126,15 @@ sim`` runs of the bench named while the fix was made.
        at every corner, 28.7 ps at worst (ss_cold, CI run on commit 1981525),
        and 36.9 ps after the comparator's q pull-ups were widened (ss_cold,
        CI run on commit 939e979).
-       The model's separate up and down terms are pending.
+       The model takes separate DAC1 sink and source currents and edge
+       delays from the block decks (0.81 and 0.85 ns at tt).
    * - C3
      - 1 uA exceeds the stable range at res high and 0 C.
      - serious
      - RDAC1 = 375 kOhm, so 1 uA is 0.77 of full scale there.
-     - ``tests/test_budget.py``; the model's +-1 uA point is pending.
+     - ``tests/test_budget.py``, and the project row ``dc_1ua`` of the model
+       bench (+-1 uA held at each corner's silicon full scale, at most 2 %):
+       0.20, 0.20 and 0.23 % (CI run on commit e0d1b40).
    * - R14
      - In silicon, res_xhigh_po's temperature coefficient and the RC corners
        move the loop ratio a2/(a1 c1) from 2.0 to 1.30 at ff_hot and 2.74 at
@@ -143,8 +147,11 @@ sim`` runs of the bench named while the fix was made.
        loop then peaks at 74.7, 72.7 and 72.6 dB at tt, ss_cold and ff_hot in
        silicon, against 72.1, 71.6 and 69.2 dB without the resonator.
      - ``make budget`` and ``tests/test_budget.py``; the noise bench adds the
-       resonator's 4kT/R. The model's confirmation with every non-ideality is
-       pending (model).
+       resonator's 4kT/R. On the model with every non-ideality the loop first
+       peaked at 69.9 dB at ff_hot, so it was re-centred at a ratio of 2.1
+       with a 53 MOhm resonator (Design failures): the ideal loop peaks at
+       75.0, 73.0 and 73.2 dB in silicon, and the sndr row reads 72.2, 70.5
+       and 70.7 dB (CI run on commit e0d1b40).
    * - R15
      - The comparator remembers its last decision by more than 1 mV.
      - minor
@@ -153,7 +160,8 @@ sim`` runs of the bench named while the fix was made.
        was 3.4 mV at tt.
      - The project row ``comparator_memory`` (at most 1 mV) on the
        ``comparator`` bench, which decides +-1 mV after a 0 and after a 1 and
-       finds each offset by bisection. The model's memory term is pending.
+       finds each offset by bisection. The model's comparator takes the
+       memory that the block decks measure (below their 16 uV step).
    * - R16
      - vref and vcm reach the IP from ideal sources.
      - minor
@@ -164,9 +172,13 @@ sim`` runs of the bench named while the fix was made.
    * - R17
      - The agree bench does not fit the CI time.
      - serious
-     - agree reads 2 x 250 transistor clocks with the charge-balance
-       correction.
-     - pending (model).
+     - agree reads 2 x 150 transistor clocks (50 settling and 100 measured
+       a level) with the charge-balance correction, which includes the
+       resonator's current.
+     - The agree run took 11.6 CPU-minutes alone with 2 x 250 clocks and
+       7.1 with 2 x 150 (``signoff sim``); in the CI run on commit e0d1b40,
+       with 2 x 250 clocks, the three agree runs took 15 to 16 minutes each
+       and pushed CI to 31 min 23 s.
    * - R18
      - The extracted rudel_int1 is simulated finger by finger.
      - serious
@@ -187,8 +199,10 @@ sim`` runs of the bench named while the fix was made.
        at ss_cold and ff_hot.
      - serious
      - agree runs the model at the resistor values that the transistors
-       simulate.
-     - pending (model).
+       simulate and prints which setting it used; the model bench, the
+       sweeps and the datasheet use the silicon coefficient.
+     - model_agreement: 0.21, 0.40 and 0.23 % at tt, ss_cold and ff_hot
+       against 1.5 % (CI run on commit e0d1b40).
    * - R21
      - No run shows the first integrator's own start-up.
      - serious
@@ -202,5 +216,7 @@ sim`` runs of the bench named while the fix was made.
      - minor
      - The transistor run at ss_cold uses 1.069 uA, 0.77 of its measured full
        scale as 1 uA is in silicon at 0 C.
-     - ``mod_1ua`` in ``make crossings``, recorded in Crossings. The model's
-       +-1 uA row is pending (model).
+     - ``mod_1ua`` in ``make crossings``, recorded in Crossings. The model
+       bench prints the SNDR and the peaks of x1 and x2 at a 1 uA sine (71.2,
+       70.1 and 70.1 dB; x2 145, 108 and 327 mV) and holds +-1 uA held under
+       the project row ``dc_1ua`` (CI run on commit e0d1b40).

@@ -222,3 +222,102 @@ False state in a mismatch sample
 ``>`` in ngspice control expressions
   ``let bit = a > b`` redirects output to a file. The benches use ``gt`` and
   ``lt``.
+
+Model and loop margin
+---------------------
+
+Peak SNDR below 70 dB at ff_hot on the model
+  With the loop as first centred (a2/(a1 c1) = 1.8, resonator T-network of
+  70 MOhm), the model bench peaked at 71.5, 70.5 and 69.9 dB at tt, ss_cold and
+  ff_hot (``signoff sim signoff/rudel.toml model`` on commit b67fe9e's
+  circuit). At ff_hot the silicon ratio is 1.17, x2 grows to 1.1 V at
+  -1.5 dBFS, and the peak falls back to -6.7 dBFS. Scaling the parameters on
+  the model showed that raising the ratio helps ff_hot and costs ss_cold,
+  where 2 ns of excess loop delay already takes about 1.3 dB, and that a
+  larger resonator coefficient helps ss_cold and costs ff_hot. A ratio of 2.1
+  with a 4 MOhm shunt (45 MOhm) read 72.2, 70.9 and 70.2 dB but left the
+  budget's ideal loop only 71.6 dB at ff_hot, under its 2 dB margin. A ratio of
+  2.1 with a 3 MOhm shunt (53 MOhm) reads 72.2, 70.5 and 70.7 dB, with the
+  ideal loop at 75.0, 73.0 and 73.2 dB. DAC2's shunt is now 17.56 um and the
+  resonator's shunt a unit in series with two in parallel.
+
+Verilator unrolled the model's sub-steps
+  Unrolling the 64 sub-steps and the matrix exponential wrote 5 MB of C++
+  and took 69 s to build. ``--unroll-count 4`` builds in 11 s, runs about
+  25 % faster and gives the same output.
+
+Blocking state updates in the clocked block
+  Verilator flagged blocking assignments inside ``always @(posedge clk)``
+  (BLKSEQ). The work moved into the tasks ``initialise`` and ``convert``.
+
+SQNR compared one record at a time
+  The model's SQNR missed the budget's by up to 0.9 dB at one tone, because
+  the loop is chaotic: the budget's own SQNR moves by up to 1.1 dB when the
+  input is scaled by 1 +- 1e-7. The tests compare whole sweeps averaged over
+  the tones.
+
+Too-ideal OTAs in the model's tests
+  At a gain of 1e10 and a UGF of 1e15 Hz the matrix exponential lost digits
+  and the model drifted from the budget after about 100 clocks. The ideal
+  tests use 1e8 and 1e13 Hz.
+
+OTA2's crossing frequency is not its single-pole product
+  OTA2's gain falls from 52.5 dB with a pole at 60 to 100 kHz, levels off at
+  16 to 18 dB from 3 to 30 MHz, where C2 feeds the summing node through, and
+  crosses 0 dB only at 276 to 361 MHz. A single-pole model with that UGF would
+  put OTA2's pole ten times too high, so the model takes each OTA's
+  gain-bandwidth as its DC gain times its measured dominant pole.
+
+DAC1's current lags its dac node
+  The current of the DAC1 array reaches iin 0.4 to 0.8 ns after the dac
+  edge, through the array's own RC. The model has a separate DAC1 array delay,
+  added after the dac edge, while DAC2's delay is counted from the dac edge.
+
+Block parameters slow with whole cells as loads
+  With the whole rudel_int1 and rudel_int2 loading dac, the comparator's
+  parameter deck took 47 CPU-seconds, because of their behavioural
+  res_xhigh_po bodies. The deck now builds DAC1 and both DAC2 T-networks from
+  the cells' own units, read from the netlist, and takes 11 CPU-seconds.
+
+OTA2's gain read low at 50 kHz
+  Read at 50 kHz, as OTA1's is, OTA2's gain was 347 against 423, because
+  OTA2's own pole is at 60 to 100 kHz. It is read at 1 kHz.
+
+Noise fit 3 % low
+  A white level from 20 to 80 kHz plus a flicker term from the low decades
+  integrated to 78.4 pA against 80.9 pA from ``.noise`` at tt, because of a
+  hump from 1 to 10 kHz. The white part now carries the rest of the band's
+  power.
+
+A planted fault that the sanity ranges caught first
+  The DAC2 shunt fault halves DAC2's transresistance to 0.99 MOhm at tt, and
+  the parameter reader's sanity range for it (1.2 to 3.2 MOhm) stopped the
+  model bench with an error before the model ran. The range is now a factor of
+  3 about the design (0.6 to 5.4 MOhm), which still catches a wrong unit, and
+  the fault reaches the model: 69.8 dB at tt and 67.7 dB at ss_cold.
+
+Recovery after power-up read 323 clocks
+  The first recovery post script counted x1 and x2 as recovered within 1.25
+  times their peaks over a 100-clock window, and normal conversion reaches
+  1.7 times that now and then, so it counted to a normal excursion 300 clocks
+  later. It now takes twice the peaks over the longest clean window.
+
+Resonator current left out of the charge balance
+  The balanced density leaves out the mean current x2/Rres that the
+  resonator takes from iin. With the larger resonator coefficient this left
+  1.1e-3 of full scale on the ideal loop. The estimate now adds x2's
+  trapezoidal mean over Rres, which brings it within 1e-7.
+
+CI over 30 minutes with the agree bench
+  With the agree bench running the whole 2 x 250 clocks of the mod bench,
+  the CI run on commit e0d1b40 took 31 min 23 s: the three agree runs and the
+  five mismatch samples filled the first wave of eight for 15 minutes, and the
+  three nominal mod runs followed in a second wave of 13 minutes. agree now
+  runs 50 settling and 100 measured clocks a level (7.1 CPU-minutes at tt
+  alone), which its charge-balance correction resolves.
+
+The false state, more often
+  In the CI run on commit e0d1b40 two of the five mismatch samples left the
+  physical range and met the row on their repeat, and the recovery run after a
+  stopped clock at tt pulled vcm 9.4 V from its buffer. The state stays a
+  hazard of the kit model; ``signoff/pending`` lists it.

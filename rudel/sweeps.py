@@ -207,7 +207,7 @@ def write_csv(path, title, source, results, tone_bins=TONE_BINS, clocks=CLOCKS, 
              f"{sndr.band_bin(clocks, CLOCK_HZ, BAND_HZ)} ({BAND_HZ / 1e3:g} kHz), tones in bins "
              f"{', '.join(str(k) for k in tone_bins)}, SNDR averaged over the tones",
              "# res_xhigh_po values and DAC1 currents carry the silicon temperature factor, "
-             "the noise densities are the model bench's own"]
+             "the white noise density is scaled as the arrays' 4kT/R"]
     for result in results:
         factor = f"x{result['factor']:.4f}" if result.get("factor") else "not read"
         scale = (f"full scale {result['ifs_a'] * 1e6:.4f} uA" if result.get("ifs_a")

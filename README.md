@@ -13,10 +13,16 @@ loop overloads.
 
 A resonator feeds x2 back into iin and idum through a T-network of
 res_xhigh_po in rudel_int2, which puts a zero of the noise transfer function in
-the band. The ratio of the loop's coefficients follows the absolute RC product,
-which in silicon spans about 2.1 : 1 over the corners, and the resonator keeps
-the ideal loop's peak SQNR at 72.6 dB or more over that span, against 69.2 dB
-without it (`make budget`).
+the band. The ratio of the loop's coefficients, 2.1 at the typical corner,
+follows the absolute RC product, which in silicon spans about 2.1 : 1 over the
+corners. With the resonator the ideal loop peaks at 75.0, 73.0 and 73.2 dB at
+tt, ss_cold and ff_hot in silicon, against 72.4, 70.6 and 70.0 dB without it
+(`make budget`). The real-number model, with every block's parameters
+measured at the corner, puts the peak SNDR 2 to 3 dB lower.
+
+The datasheet, `doc/datasheet.rst`, is the user guide: what the IP expects at
+its pins, its figures at each corner with their sources, its curves, and its
+recovery after power-up, an overload and a stopped clock.
 
 ```
             vcm (0.6 V)      vref (1.2 V)                clk (10.24 MHz)
@@ -38,12 +44,14 @@ dout is 1 while DAC1 sinks current from iin, so the mean of the stream, taken as
 ## Results
 
 Every figure below comes from the CI run of `.ci/run` on a clean clone of
-commit 318482c, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res
+commit e0d1b40, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res
 and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). `signoff run
-signoff/rudel_int1.toml` ended SIGNOFF PASS and `signoff run
-signoff/rudel.toml` ended SIGNOFF OPEN, with only the model's rows and parts
-open in `signoff/pending`. The CI run took 15 min 45 s on 8 cores (108.3
-CPU-minutes).
+signoff/rudel_int1.toml` and `signoff run signoff/rudel.toml` both ended SIGNOFF
+PASS. The run took 31 min 23 s on 8 cores (204 CPU-minutes), over the 30
+minutes that CI aims at, because the three agree runs pushed the nominal mod
+runs into a second wave; the agree bench was shortened afterwards (see the
+datasheet). In that run two mismatch samples fell into res_xhigh_po's false
+state and met the row on their repeat (Design failures).
 
 The drawn first integrator, alone (`signoff/rudel_int1.toml`): zero DRC errors
 in KLayout's deck and Magic's full rules, an LVS match, a capacitance-only
@@ -53,37 +61,45 @@ extraction with 1920 fF of wiring, and its layout fault caught.
 |---|---|---|---|---|---|
 | ota1_ugf (int1 bench, 10 uA bias from the bench) | at least 40 MHz | 59.2 MHz | 61.1 MHz | 54.6 MHz | extracted |
 
-The whole design (`signoff/rudel.toml`). In the benches marked extracted,
+The whole design (`signoff/rudel.toml`). In the rows marked extracted,
 rudel_int1 is simulated from its extraction and the other cells from their
-schematics. signoff prints every row as met on the schematic, because the
-other cells are schematics.
+schematics; signoff prints every row as met on the schematic, because the
+other cells are schematics. Rows marked model come from the real-number model
+with the block parameters measured at that corner, and silicon means with
+res_xhigh_po's temperature coefficient put back (the datasheet says how).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| noise (input noise, 0.1 Hz to 80 kHz, .noise estimate) | at most 110 pA | 80.9 pA | 73.5 pA | 95.8 pA | extracted |
-| noise_typ (stretch) | at most 85 pA at tt | 80.9 pA |  |  | extracted |
+| sndr: peak SNDR in 80 kHz | at least 70 dB | 72.2 dB | 70.5 dB | 70.7 dB | model, silicon |
+| sndr_typ (stretch) | at least 74 dB at tt | 72.2 dB, not met |  |  | model, silicon |
+| model_agreement: density, model against transistors | at most 1.5 % | 0.21 % | 0.40 % | 0.23 % | model and extracted |
+| dc_1ua (project row): +-1 uA held, density error | at most 2 % | 0.20 % | 0.20 % | 0.23 % | model, silicon |
+| SNDR at a 1 uA sine, peak x1 and x2 (printed, R22) |  | 71.2 dB, 77 mV, 145 mV | 70.1 dB, 73 mV, 108 mV | 70.1 dB, 107 mV, 327 mV | model, silicon |
+| noise: input noise, 0.1 Hz to 80 kHz (.noise estimate) | at most 110 pA | 80.8 pA | 73.4 pA | 95.6 pA | extracted |
+| noise_typ (stretch) | at most 85 pA at tt | 80.8 pA |  |  | extracted |
 | ota1_ugf | at least 40 MHz | 57.9 MHz | 46.5 MHz | 77.5 MHz | extracted |
 | loop1_pm | at least 55 deg | 70.9 deg | 70.9 deg | 72.4 deg | extracted |
 | cmfb1_pm | at least 50 deg | 81.2 deg | 88.8 deg | 85.9 deg | extracted |
-| loop2_pm | at least 55 deg | 69.6 deg | 68.4 deg | 72.7 deg | schematic |
-| cmfb2_pm | at least 50 deg | 142.9 deg | 139.7 deg | 140.0 deg | schematic |
-| startup (Iref after a ramp of the whole modulator from 0 V) | at least 1 uA | 9.96 uA | 7.63 uA | 14.76 uA | extracted |
-| startup_int1 (project row, rudel_int1 supply current after that ramp) | at least 150 uA | 321 uA | 246 uA | 476 uA | extracted |
-| function_tt (density error, whole modulator) | at most 2 % at tt | 0.50 % |  |  | extracted |
-| density_pos (+0.5 of full scale) | at most 2 % | 0.50 % | 0.43 % | 0.39 % | extracted |
-| density_neg (-0.5 of full scale) | at most 2 % | 0.43 % | 0.38 % | 0.49 % | extracted |
+| loop2_pm | at least 55 deg | 69.5 deg | 68.3 deg | 72.7 deg | schematic |
+| cmfb2_pm | at least 50 deg | 143.2 deg | 139.9 deg | 140.2 deg | schematic |
+| startup: Iref after a ramp of the whole modulator from 0 V | at least 1 uA | 9.96 uA | 7.63 uA | 14.76 uA | extracted |
+| startup_int1 (project row): rudel_int1 supply current after that ramp | at least 150 uA | 321 uA | 246 uA | 476 uA | extracted |
+| function_tt: density error, whole modulator | at most 2 % at tt | 0.47 % |  |  | extracted |
+| density_pos: +0.5 of full scale | at most 2 % | 0.45 % | 0.49 % | 0.41 % | extracted |
+| density_neg: -0.5 of full scale | at most 2 % | 0.47 % | 0.40 % | 0.45 % | extracted |
+| density_mismatch: 5 fixed-seed samples at tt | at most 2 % | 0.39 to 1.26 % |  |  | extracted |
 | power | at most 1.1 mW at tt | 0.821 mW |  |  | extracted |
-| comparator_delay (project row, clock to q at 10 mV) | at most 2 ns | 0.64 ns | 0.96 ns | 0.51 ns | schematic |
+| comparator_delay (project row): clock to q at 10 mV | at most 2 ns | 0.64 ns | 0.96 ns | 0.51 ns | schematic |
 | dac_skew (project row) | at most 50 ps | 27.5 ps | 36.9 ps | 18.8 ps | schematic |
 | comparator_memory (project row) | at most 1 mV | below 0.008 mV | below 0.008 mV | below 0.008 mV | schematic |
-| dac2_delay (project row) | at most 1 ns | 0.10 ns | 0.13 ns | 0.07 ns | schematic |
-| density_mismatch (5 fixed-seed samples at tt) | at most 2 % | 0.42 to 1.24 % (worst sample 3); in the CI run on 939e979 sample 1 fell into res_xhigh_po's false state (doc/failures.rst) | | | extracted |
-| sndr (peak SNDR in 80 kHz) | at least 70 dB | | | | model, not built yet |
-| sndr_typ (stretch) | at least 74 dB at tt | | | | model, not built yet |
-| model_agreement | at most 1.5 % | | | | model, not built yet |
+| dac2_delay (project row) | at most 1 ns | 0.10 ns | 0.14 ns | 0.08 ns | schematic |
+
+Both planted circuit faults were caught: the bias start-up device draining
+the wrong line fails startup, and DAC2's shunts placed from the narrower
+resistor symbol fail sndr (69.8 dB at tt and 67.7 dB at ss_cold).
 
 The whole modulator converts at every corner on transistors. The figure shows
-the mod run at tt from that CI run, with the extracted rudel_int1: 50
+the mod run at tt from the CI run on commit 318482c, before the loop was re-centred, with the extracted rudel_int1: 50
 settling and 200 measured clocks at -0.5 and at +0.5 of full scale, with the
 input current per clock and the running density.
 
@@ -114,26 +130,21 @@ which halves the time of a mod run against the finger-by-finger netlist.
 
 ## Ports
 
-| Port | Direction | Description |
-|---|---|---|
-| iin | in | Working-electrode current, into the first integrator's virtual ground |
-| idum | in | Matched dummy input, held at vcm |
-| clk | in | 10.24 MHz clock, 0 to vdd, with about 5 fF of input load. The rising edge starts a decision, dout follows 0.5 to 1.1 ns later, and the low half resets the comparator. The benches drive it through 200 Ohm with 0.5 ns edges. Jitter must stay below about 30 ps rms, which keeps the NRZ DAC's jitter noise about 80 dB below a full-scale sine in the band |
-| vcm | in | 0.6 V common mode for both CMFB loops, the dummy array and the T-network shunts in rudel_int2. It draws almost no current, and the mod bench feeds it through 1 kOhm with 100 pF at the pin. Each millivolt between vcm and vref/2 is an input offset of 2.7 nA, or 0.17 % of full scale |
-| vref | in | 1.2 V DAC reference, about 7 uA for DAC1 and DAC2. Full scale is vref/(2 RDAC1), so it follows vref, and the system's gain calibration takes out its error. The mod bench feeds it through 100 Ohm with 100 pF at the pin, which holds each DAC edge to about 1 mV and moves full scale by 0.007 % between the mod bench's two levels |
-| dout, doutb | out | Bitstream and its complement, held for a whole clock |
-| vdd, vss | supply | 1.62 to 1.98 V |
+The ports are iin, idum, clk, vcm, vref, dout, doutb, vdd and vss. The
+datasheet, `doc/datasheet.rst`, states what the IP expects of each, and of
+vref, vcm and clk in particular.
 
 ## Using it
 
-You need ngspice, xschem, Magic, netgen, Python 3 with numpy, scipy,
-matplotlib and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the
+You need ngspice, xschem, Magic, netgen, Verilator, Python 3 with numpy,
+scipy, matplotlib and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the
 project's sign-off tool, on your PATH. KLayout's Python module is needed only
 to plot the layout.
 
-Build the schematic netlists, the layout and its extraction into `build/`:
+Build the schematic netlists, the layout, its extraction and the
+real-number model into `build/`:
 
-    make netlist layout extract
+    make netlist layout extract model
 
 Run the modulator at the typical corner and plot its stream and density into
 `doc/mod_tt.png`:
@@ -149,7 +160,14 @@ signoff/rudel_int1.toml` and `signoff run signoff/rudel.toml`, each whole. Only 
 signed off. Rows and parts that are not met or not built yet are listed in
 `signoff/pending`, and while any stands there the run ends SIGNOFF OPEN.
 
-`make budget` prints the error budget that sized the design. `make crossings`
+`make budget` prints the error budget that sized the design. `make
+sndr-sweep` and `make dr-sweep` run long-record SNDR and dynamic-range sweeps
+on the model at each corner and write their CSV and PNG into doc/, and `make
+datasheet-figures` the datasheet's spectrum, DC transfer and noise curves;
+each first runs the model bench at the three corners for its parameters.
+`make recovery` runs the whole modulator after power-up, an overload and a
+stopped clock, outside CI, and `make noise-compare RUN="..."` sets the budget's
+noise equation against the noise bench of a finished sign-off run. `make crossings`
 runs the block benches at the crossings of the specification's ranges and the
 whole modulator at +-1 uA at the slow corner, outside CI, and
 its figures are recorded in the Crossings document in doc/. `make layout-plot` draws `doc/rudel_int1_layout.png` from
@@ -162,9 +180,11 @@ the GDS.
 | cells/ | xschem leaf schematics and symbols |
 | spice/ | The hand-written top level |
 | layout/ | Magic layout and extraction scripts for rudel_int1, and its plot |
-| benches/ | ngspice testbenches and the mod bench's post script |
-| rudel/ | Error budget, density measurement, finger merging and plotting, in Python |
+| benches/ | ngspice testbenches, the model and agree benches, their post scripts, and in benches/params/ the block decks that give the model its parameters |
+| model/ | The real-number SystemVerilog model, its Verilator harness and make rules |
+| rudel/ | Error budget, block parameters, model driver, density and SNDR measurement, sweeps, figures, finger merging and plotting, in Python |
 | tests/ | Unit tests, in tests/cases/ the inputs that they use, and in tests/faults/ the planted faults |
 | signoff/ | Sign-off configurations, the specification's limits and the pending list |
 | crossings/ | The configuration of the crossings run |
+| recovery/ | The configuration of the recovery runs |
 | doc/ | Design review, design failures, crossings and figures |
