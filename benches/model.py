@@ -6,11 +6,9 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from rudel import model, params, sndr, sweeps  # noqa: E402
+from rudel import params, sndr, sweeps  # noqa: E402
 
 # Amplitudes around the peak, dBFS of the silicon full scale, and two tones
 LEVELS_DBFS = (-20.0, -10.0, -6.0, -5.0, -4.0, -3.5, -3.0, -2.5, -2.0, -1.5)
@@ -25,15 +23,8 @@ DC_LIMIT_PCT = 2.0
 
 def dc_error_pct(block, level_a, ifs, seed):
     """Density error of a DC input on the model with noise, percent of full scale."""
-    current = np.full(DC_SETTLE + DC_CLOCKS + 1, level_a)
-    result = model.run(block, current, noise=True, seed=seed)
-    window = slice(DC_SETTLE, DC_SETTLE + DC_CLOCKS)
-    bits = result["bits"][window]
-    # the first integrator's charge over the window corrects the plain mean
-    corrected = (bits.mean() + block["cint_f"]
-                 * (result["x1_v"][DC_SETTLE + DC_CLOCKS] - result["x1_v"][DC_SETTLE])
-                 / (DC_CLOCKS / block["fs_hz"] * ifs))
-    return 100 * abs(corrected - level_a / ifs), result
+    held = sweeps.held_density(block, level_a, ifs, seed, DC_SETTLE, DC_CLOCKS)
+    return 100 * abs(held - level_a / ifs)
 
 
 def main():
@@ -66,7 +57,7 @@ def main():
     # +1 uA and -1 uA held, which a loop past its stable range cannot follow
     errors = {}
     for name, level_a, seed in (("pos", INPUT_MAX_A, 901), ("neg", -INPUT_MAX_A, 902)):
-        errors[name], _ = dc_error_pct(silicon, level_a, ifs, seed)
+        errors[name] = dc_error_pct(silicon, level_a, ifs, seed)
         print(f"model: {level_a * 1e6:+.1f} uA held: density error {errors[name]:.4f} % of full scale")
     worst = max(errors.values())
     print(f"dc_1ua_err_pct = {worst:.4f}")

@@ -308,6 +308,14 @@ Resonator current left out of the charge balance
   1.1e-3 of full scale on the ideal loop. The estimate now adds x2's
   trapezoidal mean over Rres, which brings it within 1e-7.
 
+  The same omission stayed in two copies of the correction that did not use
+  the shared estimate: the model bench's held +-1 uA check and the DC
+  transfer of the datasheet. On the ideal loop it reads 1.2e-3 of full scale
+  at -0.8 and 5e-4 at +0.5, which showed as a gain 0.998 of 1/IFS in the DC
+  transfer made on commit e0d1b40. Both now call one function that uses the
+  shared estimate, and a test holds it to 1e-6 on the ideal loop with its
+  resonator.
+
 CI over 30 minutes with the agree bench
   With the agree bench running the whole 2 x 250 clocks of the mod bench,
   the CI run on commit e0d1b40 took 31 min 23 s: the three agree runs and the

@@ -331,6 +331,23 @@ def model_runner(params, current, noise, seed):
     return model.run(params, current, noise=noise, seed=seed)
 
 
+def held_density(params, level_a, ifs, seed, settle, clocks):
+    """Density of a held input on the model with noise, in units of full scale.
+
+    The window's mean of b is corrected by the first integrator's charge and
+    the resonator's current (rudel.density.balanced_density); the model runs
+    one clock past the window, so that x1 at its end exists.
+    """
+    from rudel import density, model
+    result = model.run(params, np.full(settle + clocks + 1, level_a), noise=True, seed=seed)
+    lo, hi = settle, settle + clocks
+    x2 = result["x2_v"][lo:hi + 1]
+    return density.balanced_density(result["bits"][lo:hi], result["x1_v"][lo],
+                                     result["x1_v"][hi], params["cint_f"], ifs,
+                                     1 / params["fs_hz"], float((x2[1:] + x2[:-1]).mean() / 2),
+                                     params["rres_ohm"])
+
+
 TITLES = {"sndr": "SNDR against input amplitude on the model, silicon resistor values",
           "dr": "Dynamic range on the model, SNDR extrapolated to 0 dB, silicon resistor values"}
 

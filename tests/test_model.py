@@ -141,6 +141,16 @@ def test_dc_density(level):
     assert result["bits"].mean() == pytest.approx(level, abs=5e-3)
 
 
+@pytest.mark.parametrize("level", [-0.8, 0.5])
+def test_held_density_with_the_resonator(level):
+    """The resonator's current is in the correction: the held input comes back."""
+    from rudel import sweeps
+    params = ideal_params(resonator=True)
+    ifs = model.loop_coefficients(params)["full_scale_a"]
+    held = sweeps.held_density(params, level * ifs, ifs, seed=1, settle=100, clocks=400)
+    assert held == pytest.approx(level, abs=1e-6)
+
+
 def test_dac_currents_move_the_density():
     clocks = 2000
     ifs = budget.full_scale(DESIGN.rdac1, DESIGN.vref, DESIGN.vcm)
