@@ -316,7 +316,7 @@ Output spectrum
 .. image:: spectrum_tt.png
 
 One record of the model at tt, -3 dBFS at 9.5 kHz, 2^16 clocks, Hann window
-(``make datasheet-figures``). The noise rises at 40 dB a decade above the
+(``make datasheet-figures`` on commit 062adf3). The noise rises at 40 dB a decade above the
 resonator's notch and the band edge.
 
 How SNDR is measured
@@ -342,7 +342,7 @@ Held inputs from -1.2 to +1.2 uA on the model at each corner with silicon
 resistor values and noise, 8192 clocks each, read with the charge-balance
 correction (``make datasheet-figures``, data in ``dc_transfer.csv``).
 
-.. list-table:: Untrimmed gain and offset on the model (make datasheet-figures on commit e0d1b40)
+.. list-table:: Untrimmed gain and offset on the model (make datasheet-figures on commit 062adf3)
    :header-rows: 1
 
    * - Corner
@@ -351,20 +351,20 @@ correction (``make datasheet-figures``, data in ``dc_transfer.csv``).
      - Offset
    * - tt
      - 1.592 uA
-     - 0.9983
+     - 0.9992
      - -1.7 nA
    * - ss_cold
      - 1.295 uA
-     - 0.9984
+     - 0.9991
      - -1.2 nA
    * - ff_hot
      - 2.161 uA
-     - 0.9976
+     - 0.9992
      - -2.5 nA
 
 The gain is the slope of density against input from -1 to +1 uA, and the
-residual from that line stays within 0.04 % of full scale up to +-1 uA and
-within 0.1 % at +-1.2 uA.
+residual from that line stays within 0.014 % of full scale up to +-1 uA and
+within 0.023 % at +-1.2 uA.
 
 The offset comes from OTA1's systematic offset and DAC1's sink and source
 currents; it is untrimmed. Mismatch adds to it in silicon: the transistor
@@ -378,7 +378,8 @@ Input noise
 
 The input-referred noise current of the extracted first integrator, from
 ngspice's ``.noise`` with linear stand-ins that add the 4kT/R of the
-res_xhigh_po arrays and resonator (ngspice's res_xhigh_po is noiseless). It is
+res_xhigh_po arrays and resonator (ngspice's res_xhigh_po is noiseless;
+``make datasheet-figures`` on commit 062adf3). It is
 an estimate: ngspice has no periodic noise analysis. The error budget's noise
 equation against the noise bench:
 
