@@ -106,7 +106,7 @@ Every figure below names its source: the model (the real-number model with
 block parameters measured at that corner), the schematic, or the extracted
 layout of rudel_int1 in the loop with the other cells from their schematics.
 Unless a row says otherwise, the figures come from the CI run of ``.ci/run``
-on a clean clone of commit e0d1b40, at tt (1.8 V, 27 C), ss_cold (ss,
+on a clean clone of commit 909fbe8, at tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap
 low).
 
@@ -134,15 +134,15 @@ low).
      - model, silicon
    * - model_agreement: density, model against transistors
      - at most 1.5 %
-     - 0.21 %
-     - 0.40 %
-     - 0.23 %
+     - 0.68 %
+     - 0.44 %
+     - 0.09 %
      - model and extracted
    * - dc_1ua (project row): +-1 uA held, density error
      - at most 2 %
-     - 0.20 %
-     - 0.20 %
-     - 0.23 %
+     - 0.15 %
+     - 0.14 %
+     - 0.15 %
      - model, silicon
    * - SNDR at a 1 uA sine, peak x1 and x2 (printed, R22)
      -
@@ -206,25 +206,25 @@ low).
      - extracted
    * - function_tt: density error, whole modulator
      - at most 2 % at tt
-     - 0.47 %
+     - 0.44 %
      -
      -
      - extracted
    * - density_pos: +0.5 of full scale
      - at most 2 %
-     - 0.45 %
-     - 0.49 %
+     - 0.44 %
+     - 0.32 %
      - 0.41 %
      - extracted
    * - density_neg: -0.5 of full scale
      - at most 2 %
-     - 0.47 %
-     - 0.40 %
+     - 0.36 %
+     - 0.41 %
      - 0.45 %
      - extracted
    * - density_mismatch: 5 fixed-seed samples at tt
      - at most 2 %
-     - 0.39 to 1.26 %
+     - 0.41 to 0.44 %
      -
      -
      - extracted
@@ -368,8 +368,9 @@ within 0.023 % at +-1.2 uA.
 
 The offset comes from OTA1's systematic offset and DAC1's sink and source
 currents; it is untrimmed. Mismatch adds to it in silicon: the transistor
-mismatch samples read 0.39 to 1.26 % of full scale at +-0.5 of full scale
-(density_mismatch), which includes a 200-clock window's own error.
+mismatch samples read 0.41 to 0.44 % of full scale at +-0.5 of full scale
+(density_mismatch), which includes a 200-clock window's own error; an
+earlier CI run, on commit e0d1b40, read 0.39 to 1.26 % on the same circuit.
 
 Input noise
 -----------
@@ -463,9 +464,7 @@ that they used.
 The agree bench runs the mod bench's deck on transistors, shortened to 50
 settling and 100 measured clocks at -0.5 and at +0.5 of full scale with the
 extracted rudel_int1, and the noiseless model on the same input, clock by
-clock, from the transistors' state at the first clock edge. (The CI run on
-commit e0d1b40 still used the mod bench's 2 x 250 clocks; the shortened bench
-read 0.67 % at tt in ``signoff sim``.) Each side's density over the measured
+clock, from the transistors' state at the first clock edge. Each side's density over the measured
 clocks of each level is the mean of the stream plus the first integrator's charge over the
 window, Cint (x1_end - x1_start)/(N T IFS), plus the resonator's mean current
 x2/Rres over IFS, which is the loop's exact charge balance; a plain 200-clock

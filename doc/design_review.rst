@@ -134,7 +134,7 @@ sim`` runs of the bench named while the fix was made.
      - RDAC1 = 375 kOhm, so 1 uA is 0.77 of full scale there.
      - ``tests/test_budget.py``, and the project row ``dc_1ua`` of the model
        bench (+-1 uA held at each corner's silicon full scale, at most 2 %):
-       0.20, 0.20 and 0.23 % (CI run on commit e0d1b40).
+       0.15, 0.14 and 0.15 % (CI run on commit 909fbe8).
    * - R14
      - In silicon, res_xhigh_po's temperature coefficient and the RC corners
        move the loop ratio a2/(a1 c1) from 2.0 to 1.30 at ff_hot and 2.74 at
@@ -151,7 +151,7 @@ sim`` runs of the bench named while the fix was made.
        peaked at 69.9 dB at ff_hot, so it was re-centred at a ratio of 2.1
        with a 53 MOhm resonator (Design failures): the ideal loop peaks at
        75.0, 73.0 and 73.2 dB in silicon, and the sndr row reads 72.2, 70.5
-       and 70.7 dB (CI run on commit e0d1b40).
+       and 70.7 dB (CI runs on commits e0d1b40 and 909fbe8).
    * - R15
      - The comparator remembers its last decision by more than 1 mV.
      - minor
@@ -178,7 +178,8 @@ sim`` runs of the bench named while the fix was made.
      - The agree run took 11.6 CPU-minutes alone with 2 x 250 clocks and
        7.1 with 2 x 150 (``signoff sim``); in the CI run on commit e0d1b40,
        with 2 x 250 clocks, the three agree runs took 15 to 16 minutes each
-       and pushed CI to 31 min 23 s.
+       and pushed CI to 31 min 23 s. In the CI run on commit 909fbe8, with
+       2 x 150 clocks, they took 6.4 to 6.6 minutes each, and CI 21 min 51 s.
    * - R18
      - The extracted rudel_int1 is simulated finger by finger.
      - serious
@@ -201,8 +202,8 @@ sim`` runs of the bench named while the fix was made.
      - agree runs the model at the resistor values that the transistors
        simulate and prints which setting it used; the model bench, the
        sweeps and the datasheet use the silicon coefficient.
-     - model_agreement: 0.21, 0.40 and 0.23 % at tt, ss_cold and ff_hot
-       against 1.5 % (CI run on commit e0d1b40).
+     - model_agreement: 0.68, 0.44 and 0.09 % at tt, ss_cold and ff_hot
+       against 1.5 % (CI run on commit 909fbe8, 2 x 150 clocks).
    * - R21
      - No run shows the first integrator's own start-up.
      - serious
@@ -219,4 +220,4 @@ sim`` runs of the bench named while the fix was made.
      - ``mod_1ua`` in ``make crossings``, recorded in Crossings. The model
        bench prints the SNDR and the peaks of x1 and x2 at a 1 uA sine (71.2,
        70.1 and 70.1 dB; x2 145, 108 and 327 mV) and holds +-1 uA held under
-       the project row ``dc_1ua`` (CI run on commit e0d1b40).
+       the project row ``dc_1ua`` (CI run on commit 909fbe8).

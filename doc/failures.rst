@@ -322,10 +322,13 @@ CI over 30 minutes with the agree bench
   five mismatch samples filled the first wave of eight for 15 minutes, and the
   three nominal mod runs followed in a second wave of 13 minutes. agree now
   runs 50 settling and 100 measured clocks a level (7.1 CPU-minutes at tt
-  alone), which its charge-balance correction resolves.
+  alone), which its charge-balance correction resolves. The CI run on commit
+  909fbe8 took 21 min 51 s, with the three agree runs at 6.4 to 6.6 minutes.
 
 The false state, more often
   In the CI run on commit e0d1b40 two of the five mismatch samples left the
   physical range and met the row on their repeat, and the recovery run after a
-  stopped clock at tt pulled vcm 9.4 V from its buffer. The state stays a
-  hazard of the kit model; ``signoff/pending`` lists it.
+  stopped clock at tt pulled vcm 9.4 V from its buffer. In the CI run on
+  commit 909fbe8 one sample did, and its repeat made it the longest run of
+  CI at 19.5 minutes. The state stays a hazard of the kit model;
+  ``signoff/pending`` lists it.
