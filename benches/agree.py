@@ -103,11 +103,6 @@ def read_record(run, vdd):
     return bits, currents, x1_edges, x2_edges, ifs
 
 
-def edge_mean(values):
-    """Mean over a window from its values at the clock edges, trapezoidal."""
-    return float((values[1:] + values[:-1]).mean() / 2)
-
-
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
@@ -132,13 +127,10 @@ def main():
     for name, first in (("neg", 0), ("pos", LEVEL_CLOCKS)):
         lo = first + SETTLE
         hi = first + LEVEL_CLOCKS
-        transistors = density.balanced_density(bits[lo:hi], x1_tr[lo], x1_tr[hi],
-                                               block["cint_f"], ifs, PERIOD,
-                                               edge_mean(x2_tr[lo:hi + 1]), block["rres_ohm"])
-        modelled = density.balanced_density(result["bits"][lo:hi], result["x1_v"][lo],
-                                            result["x1_v"][hi], block["cint_f"], ifs, PERIOD,
-                                            edge_mean(result["x2_v"][lo:hi + 1]),
-                                            block["rres_ohm"])
+        transistors = density.window_density(bits, x1_tr, x2_tr, lo, hi, block["cint_f"], ifs,
+                                             PERIOD, block["rres_ohm"])
+        modelled = density.window_density(result["bits"], result["x1_v"], result["x2_v"], lo, hi,
+                                          block["cint_f"], ifs, PERIOD, block["rres_ohm"])
         diff = 100 * abs(transistors - modelled)
         worst = max(worst, diff)
         print(f"agree: level {name}: transistors {transistors:+.5f}, model {modelled:+.5f}, "

@@ -139,6 +139,25 @@ def balanced_density(bits, x1_start_v, x1_end_v, cint_f, ifs_a, period_s,
                  + x2_mean_v / (rres_ohm * ifs_a))
 
 
+def window_density(bits, x1_edges, x2_edges, first, last, cint_f, ifs_a, period_s,
+                   rres_ohm=np.inf):
+    """balanced_density over clocks first to last - 1 of a record a value a clock.
+
+    bits[k] is the decision at clock edge k, and x1_edges[k] and x2_edges[k]
+    the integrators at that edge, so the window's x1 runs from edge first to
+    edge last and x2's mean is the trapezoidal mean over those edges.
+    """
+    x1 = _values(x1_edges, "x1")
+    x2 = _values(x2_edges, "x2")
+    edges = min(x1.size, x2.size)
+    if not 0 <= first < last < edges or last > len(bits):
+        raise ValueError(f"window {first} to {last} does not fit {len(bits)} decisions "
+                         f"and {edges} edges")
+    x2 = x2[first:last + 1]
+    return balanced_density(bits[first:last], x1[first], x1[last], cint_f, ifs_a, period_s,
+                            float((x2[1:] + x2[:-1]).mean() / 2), rres_ohm)
+
+
 def worst(errors):
     """Name and value of the largest error in a mapping."""
     if not errors:

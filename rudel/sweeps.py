@@ -335,17 +335,14 @@ def held_density(params, level_a, ifs, seed, settle, clocks):
     """Density of a held input on the model with noise, in units of full scale.
 
     The window's mean of b is corrected by the first integrator's charge and
-    the resonator's current (rudel.density.balanced_density); the model runs
+    the resonator's current (rudel.density.window_density); the model runs
     one clock past the window, so that x1 at its end exists.
     """
     from rudel import density, model
     result = model.run(params, np.full(settle + clocks + 1, level_a), noise=True, seed=seed)
-    lo, hi = settle, settle + clocks
-    x2 = result["x2_v"][lo:hi + 1]
-    return density.balanced_density(result["bits"][lo:hi], result["x1_v"][lo],
-                                     result["x1_v"][hi], params["cint_f"], ifs,
-                                     1 / params["fs_hz"], float((x2[1:] + x2[:-1]).mean() / 2),
-                                     params["rres_ohm"])
+    return density.window_density(result["bits"], result["x1_v"], result["x2_v"], settle,
+                                  settle + clocks, params["cint_f"], ifs, 1 / params["fs_hz"],
+                                  params["rres_ohm"])
 
 
 TITLES = {"sndr": "SNDR against input amplitude on the model, silicon resistor values",

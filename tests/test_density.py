@@ -238,16 +238,23 @@ def test_balanced_density_with_the_resonator_stays_far_below_one_bit():
     rres = design.resonator_reff
     for level in (0.123456, 0.5, -0.77):
         bits, x1, ifs, x2 = ideal_loop_volts(level, SETTLE + COUNT, design.resonator)
-        edges = x2[SETTLE:SETTLE + COUNT + 1]
-        x2_mean = (edges[1:] + edges[:-1]).mean() / 2
         without = density.balanced_density(bits[SETTLE:], x1[SETTLE], x1[SETTLE + COUNT],
                                            design.cint, ifs, 1 / design.fs)
-        balanced = density.balanced_density(bits[SETTLE:], x1[SETTLE], x1[SETTLE + COUNT],
-                                            design.cint, ifs, 1 / design.fs, x2_mean, rres)
+        balanced = density.window_density(bits, x1, x2, SETTLE, SETTLE + COUNT, design.cint,
+                                          ifs, 1 / design.fs, rres)
         print(f"level {level:+.6f}: balanced {balanced - level:+.2e}, "
               f"without the resonator term {without - level:+.2e}")
         assert abs(balanced - level) < 1e-4
         assert abs(without - level) < 5e-3
+
+
+@pytest.mark.parametrize("first, last", [(SETTLE, SETTLE + COUNT + 1), (-1, COUNT), (COUNT, COUNT)])
+def test_window_density_rejects_a_window_off_the_record(first, last):
+    design = budget.DESIGN
+    bits, x1, ifs, x2 = ideal_loop_volts(0.5, SETTLE + COUNT, design.resonator)
+    with pytest.raises(ValueError, match="does not fit"):
+        density.window_density(bits, x1, x2, first, last, design.cint, ifs, 1 / design.fs,
+                               design.resonator_reff)
 
 
 def test_balanced_density_sign_follows_the_loop():
