@@ -33,6 +33,8 @@ def test_table_sets_the_bench_against_the_simulated_budget():
     figures = {"tt": 80.0, "ss_cold": 70.0, "ff_hot": 90.0}
     text = noise_compare.table(figures, "a test run")
     assert "a test run" in text.splitlines()[0]
+    # the run is named in the rendered text too, not only in the comment
+    assert "come from a test run." in text.splitlines()[2]
     simulated = budget.input_noise(budget.CORNERS[0], silicon=False).total * 1e12
     ratio = next(line for line in text.splitlines() if line.startswith("Bench against budget"))
     assert float(ratio.split()[3]) == pytest.approx(80.0 / simulated, abs=1e-3)
