@@ -44,7 +44,8 @@ The loop's coefficient ratio a2/(a1 c1) is 2.1 at the typical corner. It
 follows the absolute product of DAC1's resistance and Cint, which in silicon
 spans about 2.1 : 1 over the corners (res_xhigh_po's +-15 %, MIM's +-11.5 %
 and the resistor's temperature coefficient), so the ratio runs from 1.37 at
-ff_hot to 2.88 at ss_cold. The resonator's coefficient g is 4.8e-4 at tt.
+ff_hot to 2.88 at ss_cold. The resonator's coefficient g is 4.8e-4 at tt
+(both from the error budget, ``make budget``).
 
 Ports
 -----
@@ -60,9 +61,9 @@ Ports
      - in
      - Working-electrode current, into the first integrator's virtual ground,
        which sits near vcm. Full scale is vref/(2 RDAC1): 1.60 uA at tt,
-       1.39 uA at ss_cold and 1.88 uA at ff_hot in simulation, and 1.30,
-       1.59 and 2.16 uA in silicon with res_xhigh_po's temperature
-       coefficient. The specified +-1 uA stays inside the loop's stable range
+       1.39 uA at ss_cold and 1.88 uA at ff_hot in simulation (mod bench),
+       and 1.59, 1.30 and 2.16 uA in silicon with res_xhigh_po's temperature
+       coefficient (model bench), both from the CI run on commit 8b22feb. The specified +-1 uA stays inside the loop's stable range
        at every corner.
    * - idum
      - in
@@ -70,8 +71,10 @@ Ports
        electrode's counterpart, so that both inputs see the same admittance.
    * - clk
      - in
-     - 10.24 MHz, 0 to vdd, about 5 fF of load. The rising edge starts a
-       decision and dout follows 0.5 to 1.1 ns later; the low half resets the
+     - 10.24 MHz, 0 to vdd, about 5 fF of load (hand estimate from the
+       gates of the comparator's four clocked devices, 3 um by 0.15 um in
+       all, with their overlap). The rising edge starts a decision and q
+       follows 0.51 to 0.96 ns later over the corners (comparator_delay); the low half resets the
        comparator. The benches drive it through 200 Ohm with 0.5 ns edges.
        Keep its jitter below about 30 ps rms, which leaves the NRZ DAC's
        jitter noise about 80 dB below a full-scale sine in the band (hand
@@ -84,10 +87,12 @@ Ports
        vref/2 is an input offset of 2.7 nA, or 0.17 % of full scale.
    * - vref
      - in
-     - 1.2 V DAC reference, about 7 uA for DAC1 and DAC2. Full scale follows
-       it; the system's gain calibration takes out its error. The benches feed
-       it through 100 Ohm with 100 pF at the pin, which holds each DAC edge to
-       about 1 mV.
+     - 1.2 V DAC reference, about 7 uA for DAC1 and DAC2 (hand estimate:
+       1.6 uA through DAC1 and about 5.7 uA through a DAC2 arm into its
+       shunt). Full scale follows it; the system's gain calibration takes out
+       its error. The benches feed it through 100 Ohm with 100 pF at the pin;
+       its mean moved by 78 uV between the two levels of the mod run at tt
+       (the CI run on commit 8b22feb).
    * - dout, doutb
      - out
      - The stream and its complement, held for a whole clock. dout is 1 while
@@ -106,7 +111,7 @@ Every figure below names its source: the model (the real-number model with
 block parameters measured at that corner), the schematic, or the extracted
 layout of rudel_int1 in the loop with the other cells from their schematics.
 Unless a row says otherwise, the figures come from the CI run of ``.ci/run``
-on a clean clone of commit 909fbe8, at tt (1.8 V, 27 C), ss_cold (ss,
+on a clean clone of commit 8b22feb, at tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap
 low).
 
@@ -134,7 +139,7 @@ low).
      - model, silicon
    * - model_agreement: density, model against transistors
      - at most 1.5 %
-     - 0.68 %
+     - 0.59 %
      - 0.44 %
      - 0.09 %
      - model and extracted
@@ -206,25 +211,25 @@ low).
      - extracted
    * - function_tt: density error, whole modulator
      - at most 2 % at tt
-     - 0.44 %
+     - 0.46 %
      -
      -
      - extracted
    * - density_pos: +0.5 of full scale
      - at most 2 %
      - 0.44 %
-     - 0.32 %
+     - 0.48 %
      - 0.41 %
      - extracted
    * - density_neg: -0.5 of full scale
      - at most 2 %
-     - 0.36 %
+     - 0.46 %
      - 0.41 %
      - 0.45 %
      - extracted
    * - density_mismatch: 5 fixed-seed samples at tt
      - at most 2 %
-     - 0.41 to 0.44 %
+     - 0.41 to 0.45 %
      -
      -
      - extracted
@@ -368,7 +373,7 @@ within 0.023 % at +-1.2 uA.
 
 The offset comes from OTA1's systematic offset and DAC1's sink and source
 currents; it is untrimmed. Mismatch adds to it in silicon: the transistor
-mismatch samples read 0.41 to 0.44 % of full scale at +-0.5 of full scale
+mismatch samples read 0.41 to 0.45 % of full scale at +-0.5 of full scale
 (density_mismatch), which includes a 200-clock window's own error; an
 earlier CI run, on commit e0d1b40, read 0.39 to 1.26 % on the same circuit.
 
@@ -390,7 +395,7 @@ The bench reads 8 to 11 % above the budget, mostly because the dummy array's
 noise reaches the output 1.3 times over through the unequal input conductances
 of iin and idum. In silicon at ff_hot the arrays are 13 % lower in value, so
 their noise is higher than simulated: the budget puts the silicon total at
-92.5 pA against 86.5 pA as simulated.
+92.4 pA against 86.4 pA as simulated.
 
 Recovery
 --------
@@ -477,7 +482,8 @@ Layout
 
 .. image:: rudel_int1_layout.png
 
-rudel_int1 (118.5 x 145.3 um) is drawn by ``layout/rudel_int1.tcl`` from the
+rudel_int1 (118.5 x 145.3 um, from the plot above, ``make layout-plot`` on
+commit 5714ad3) is drawn by ``layout/rudel_int1.tcl`` from the
 kit's device generators, with a common-centroid input pair, interleaved
 matched devices, a Cint array with each top plate on its virtual ground, and
 one resistor array for DAC1 and the dummy with end dummies. The other cells

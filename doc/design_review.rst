@@ -107,15 +107,18 @@ sim`` runs of the bench named while the fix was made.
      - DAC2 as one 2.6 MOhm resistor delays the fast path by about a third of
        a clock through its own RC.
      - serious
-     - DAC2 is a T-network of two 100 kOhm arms and a 5.8 kOhm shunt to vcm,
-       all res_xhigh_po, so its ratio to R2 tracks. With the kit's models a
-       plain resistor delays less than the case estimates, but still takes a
-       third to a half of the 7.8 ns excess-delay budget.
-     - The project row ``dac2_delay`` (at most 1 ns) on the ``dac2`` bench, which
-       also prints the delay of a plain resistor of the same 1.93 MOhm: 2.6 ns
-       at tt and 3.6 ns at ss_cold, against 0.10 and 0.13 ns for the T-network
-       (CI run on commit 1981525). The model takes DAC2's delay from the
-       block decks (0.09 ns at tt).
+     - DAC2 is a T-network of two 100 kOhm arms and a shunt to vcm of one
+       res_xhigh_po_5p73 unit, 17.56 um long (about 6.3 kOhm by the kit's
+       sheet and contact values), all res_xhigh_po, so its ratio to R2
+       tracks. With the kit's models a plain resistor delays less than the
+       case estimates, but still takes a third to a half of the 7.8 ns
+       excess-delay budget.
+     - The project row ``dac2_delay`` (at most 1 ns) on the ``dac2`` bench,
+       which also prints the delay of a plain resistor of 2.13 MOhm, the
+       T-network's value before the loop was re-centred: 3.05 ns at tt and
+       4.17 ns at ss_cold, against 0.10 and 0.14 ns for the T-network, now
+       1.81 and 2.09 MOhm (CI run on commit 8b22feb). The model takes DAC2's delay
+       from the block decks (0.10 ns at tt, the same run).
    * - C2
      - Rise and fall skew of the single-ended DAC1 adds distortion that the
        model leaves out.
@@ -127,14 +130,15 @@ sim`` runs of the bench named while the fix was made.
        and 36.9 ps after the comparator's q pull-ups were widened (ss_cold,
        CI run on commit 939e979).
        The model takes separate DAC1 sink and source currents and edge
-       delays from the block decks (0.81 and 0.85 ns at tt).
+       delays from the block decks (0.81 and 0.85 ns at tt, CI run on commit
+       8b22feb).
    * - C3
      - 1 uA exceeds the stable range at res high and 0 C.
      - serious
      - RDAC1 = 375 kOhm, so 1 uA is 0.77 of full scale there.
      - ``tests/test_budget.py``, and the project row ``dc_1ua`` of the model
        bench (+-1 uA held at each corner's silicon full scale, at most 2 %):
-       0.15, 0.14 and 0.15 % (CI run on commit 909fbe8).
+       0.15, 0.14 and 0.15 % (CI runs on commits 909fbe8 and 8b22feb).
    * - R14
      - In silicon, res_xhigh_po's temperature coefficient and the RC corners
        move the loop ratio a2/(a1 c1) from 2.0 to 1.30 at ff_hot and 2.74 at
@@ -151,7 +155,7 @@ sim`` runs of the bench named while the fix was made.
        peaked at 69.9 dB at ff_hot, so it was re-centred at a ratio of 2.1
        with a 53 MOhm resonator (Design failures): the ideal loop peaks at
        75.0, 73.0 and 73.2 dB in silicon, and the sndr row reads 72.2, 70.5
-       and 70.7 dB (CI runs on commits e0d1b40 and 909fbe8).
+       and 70.7 dB (CI runs on commits e0d1b40, 909fbe8 and 8b22feb).
    * - R15
      - The comparator remembers its last decision by more than 1 mV.
      - minor
@@ -179,7 +183,8 @@ sim`` runs of the bench named while the fix was made.
        7.1 with 2 x 150 (``signoff sim``); in the CI run on commit e0d1b40,
        with 2 x 250 clocks, the three agree runs took 15 to 16 minutes each
        and pushed CI to 31 min 23 s. In the CI run on commit 909fbe8, with
-       2 x 150 clocks, they took 6.4 to 6.6 minutes each, and CI 21 min 51 s.
+       2 x 150 clocks, they took 6.4 to 6.6 minutes each, and CI 21 min 51 s;
+       on commit 8b22feb 6.9 to 7.4 minutes, and CI 24 min 37 s.
    * - R18
      - The extracted rudel_int1 is simulated finger by finger.
      - serious
@@ -202,8 +207,8 @@ sim`` runs of the bench named while the fix was made.
      - agree runs the model at the resistor values that the transistors
        simulate and prints which setting it used; the model bench, the
        sweeps and the datasheet use the silicon coefficient.
-     - model_agreement: 0.68, 0.44 and 0.09 % at tt, ss_cold and ff_hot
-       against 1.5 % (CI run on commit 909fbe8, 2 x 150 clocks).
+     - model_agreement: 0.59, 0.44 and 0.09 % at tt, ss_cold and ff_hot
+       against 1.5 % (CI run on commit 8b22feb, 2 x 150 clocks).
    * - R21
      - No run shows the first integrator's own start-up.
      - serious
@@ -220,4 +225,4 @@ sim`` runs of the bench named while the fix was made.
      - ``mod_1ua`` in ``make crossings``, recorded in Crossings. The model
        bench prints the SNDR and the peaks of x1 and x2 at a 1 uA sine (71.2,
        70.1 and 70.1 dB; x2 145, 108 and 327 mV) and holds +-1 uA held under
-       the project row ``dc_1ua`` (CI run on commit 909fbe8).
+       the project row ``dc_1ua`` (CI run on commit 8b22feb).

@@ -323,12 +323,13 @@ CI over 30 minutes with the agree bench
   three nominal mod runs followed in a second wave of 13 minutes. agree now
   runs 50 settling and 100 measured clocks a level (7.1 CPU-minutes at tt
   alone), which its charge-balance correction resolves. The CI run on commit
-  909fbe8 took 21 min 51 s, with the three agree runs at 6.4 to 6.6 minutes.
+  909fbe8 took 21 min 51 s, with the three agree runs at 6.4 to 6.6 minutes,
+  and the one on commit 8b22feb 24 min 37 s, with them at 6.9 to 7.4.
 
 The false state, more often
   In the CI run on commit e0d1b40 two of the five mismatch samples left the
   physical range and met the row on their repeat, and the recovery run after a
-  stopped clock at tt pulled vcm 9.4 V from its buffer. In the CI run on
-  commit 909fbe8 one sample did, and its repeat made it the longest run of
-  CI at 19.5 minutes. The state stays a hazard of the kit model;
+  stopped clock at tt pulled vcm 9.4 V from its buffer. In the CI runs on
+  commits 909fbe8 and 8b22feb sample 2 did, and its repeat made it the
+  longest run of CI, at 19.5 and 21.7 minutes. The state stays a hazard of the kit model;
   ``signoff/pending`` lists it.

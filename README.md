@@ -44,14 +44,14 @@ dout is 1 while DAC1 sinks current from iin, so the mean of the stream, taken as
 ## Results
 
 Every figure below comes from the CI run of `.ci/run` on a clean clone of
-commit 909fbe8, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res
+commit 8b22feb, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res
 and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). `signoff run
 signoff/rudel_int1.toml` and `signoff run signoff/rudel.toml` both ended SIGNOFF
-PASS. The run took 21 min 51 s on 8 cores, about 130 CPU-minutes as the
+PASS. The run took 24 min 37 s on 8 cores, about 140 CPU-minutes as the
 run folders' file times add up (no CPU counter was kept). In that run one
 mismatch sample fell into res_xhigh_po's false state and met the row on its
-repeat, which took it to 19.5 minutes against 9.4 to 9.9 for the others
-(Design failures).
+repeat, which took it to 21.7 minutes against 10.8 to 11.5 for the other mod
+runs (Design failures).
 
 The drawn first integrator, alone (`signoff/rudel_int1.toml`): zero DRC errors
 in KLayout's deck and Magic's full rules, an LVS match, a capacitance-only
@@ -72,7 +72,7 @@ res_xhigh_po's temperature coefficient put back (the datasheet says how).
 |---|---|---|---|---|---|
 | sndr: peak SNDR in 80 kHz | at least 70 dB | 72.2 dB | 70.5 dB | 70.7 dB | model, silicon |
 | sndr_typ (stretch) | at least 74 dB at tt | 72.2 dB, not met |  |  | model, silicon |
-| model_agreement: density, model against transistors | at most 1.5 % | 0.68 % | 0.44 % | 0.09 % | model and extracted |
+| model_agreement: density, model against transistors | at most 1.5 % | 0.59 % | 0.44 % | 0.09 % | model and extracted |
 | dc_1ua (project row): +-1 uA held, density error | at most 2 % | 0.15 % | 0.14 % | 0.15 % | model, silicon |
 | SNDR at a 1 uA sine, peak x1 and x2 (printed, R22) |  | 71.2 dB, 77 mV, 145 mV | 70.1 dB, 73 mV, 108 mV | 70.1 dB, 107 mV, 327 mV | model, silicon |
 | noise: input noise, 0.1 Hz to 80 kHz (.noise estimate) | at most 110 pA | 80.8 pA | 73.4 pA | 95.6 pA | extracted |
@@ -84,10 +84,10 @@ res_xhigh_po's temperature coefficient put back (the datasheet says how).
 | cmfb2_pm | at least 50 deg | 143.2 deg | 139.9 deg | 140.2 deg | schematic |
 | startup: Iref after a ramp of the whole modulator from 0 V | at least 1 uA | 9.96 uA | 7.63 uA | 14.76 uA | extracted |
 | startup_int1 (project row): rudel_int1 supply current after that ramp | at least 150 uA | 321 uA | 246 uA | 476 uA | extracted |
-| function_tt: density error, whole modulator | at most 2 % at tt | 0.44 % |  |  | extracted |
-| density_pos: +0.5 of full scale | at most 2 % | 0.44 % | 0.32 % | 0.41 % | extracted |
-| density_neg: -0.5 of full scale | at most 2 % | 0.36 % | 0.41 % | 0.45 % | extracted |
-| density_mismatch: 5 fixed-seed samples at tt | at most 2 % | 0.41 to 0.44 % |  |  | extracted |
+| function_tt: density error, whole modulator | at most 2 % at tt | 0.46 % |  |  | extracted |
+| density_pos: +0.5 of full scale | at most 2 % | 0.44 % | 0.48 % | 0.41 % | extracted |
+| density_neg: -0.5 of full scale | at most 2 % | 0.46 % | 0.41 % | 0.45 % | extracted |
+| density_mismatch: 5 fixed-seed samples at tt | at most 2 % | 0.41 to 0.45 % |  |  | extracted |
 | power | at most 1.1 mW at tt | 0.821 mW |  |  | extracted |
 | comparator_delay (project row): clock to q at 10 mV | at most 2 ns | 0.64 ns | 0.96 ns | 0.51 ns | schematic |
 | dac_skew (project row) | at most 50 ps | 27.5 ps | 36.9 ps | 18.8 ps | schematic |
@@ -99,7 +99,7 @@ the wrong line fails startup, and DAC2's shunts placed from the narrower
 resistor symbol fail sndr (69.8 dB at tt and 67.7 dB at ss_cold).
 
 The whole modulator converts at every corner on transistors. The figure shows
-the mod run at tt from the CI run on commit 909fbe8, with the extracted rudel_int1: 50
+the mod run at tt from the CI run on commit 8b22feb, with the extracted rudel_int1: 50
 settling and 200 measured clocks at -0.5 and at +0.5 of full scale, with the
 input current per clock and the running density.
 
@@ -120,13 +120,17 @@ fingers and a guard ring, and the sinks, loads and cascodes are interleaved as
 matched pairs. The eight Cint units form one array with iin and idum units
 alternating, each top plate on its virtual ground. The DAC1 and dummy units
 share one resistor array with a dummy unit at each end. Every port and every
-inner net carries its schematic name as a label. The cell is 118.5 x 145.3 um.
+inner net carries its schematic name as a label. The cell is 118.5 x 145.3 um
+(its plot below, `make layout-plot` on commit 5714ad3; the script has not
+changed since).
 
 ![rudel_int1 layout](doc/rudel_int1_layout.png)
 
 The loop benches simulate the cell from `make extract`, Magic's
 capacitance-only extraction with the parallel fingers of each device merged,
-which halves the time of a mod run against the finger-by-finger netlist.
+which halves the time of a mod run against the finger-by-finger netlist
+(5.8 against 11.0 CPU-minutes for one mod run at ff_hot, R18 of the design
+review).
 
 ## Ports
 
