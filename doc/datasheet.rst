@@ -91,7 +91,7 @@ Ports
        1.6 uA through DAC1 and about 5.7 uA through a DAC2 arm into its
        shunt). Full scale follows it; the system's gain calibration takes out
        its error. The benches feed it through 100 Ohm with 100 pF at the pin;
-       its mean moved by 78 uV between the two levels of the mod run at tt
+       its mean moved by 79 uV between the two levels of the mod run at tt
        (the CI run on commit 8b22feb).
    * - dout, doutb
      - out
