@@ -63,8 +63,20 @@ cl_doutb doutb 0 5f
 .control
 set num_threads=1
 save i(vmeter_int1) i(vmeter1) i(vmeter2) i(vsupply) v(vdd) v(x1p) v(x1n) v(iin) v(idum)
-* a step of 1 ns at most, because at 5 ns res_xhigh_po reached its false state at tt
-tran 10n 16u 0 1n uic
+* A step of 0.5 ns at most: at 5 ns the run at tt reached res_xhigh_po's false
+* state, and at 1 ns the project's CI on commit cf31c8f met it at ss_cold
+* although a local run of the same netlist did not. A run that ends with a
+* supply absorbing power is in that state, and is repeated once on a 0.3 ns
+* step, as the mod bench repeats its runs.
+tran 10n 16u 0 0.5n uic
+let int1_first = 0
+let idd_first = 0
+meas tran int1_first avg i(vmeter_int1) from=14u to=16u
+meas tran idd_first avg i(vsupply) from=14u to=16u
+if int1_first le 0 or idd_first ge 0
+  echo "startup: the run reached a non-physical state, repeating it with a 0.3 ns step"
+  tran 10n 16u 0 0.3n uic
+end
 
 * average over the last 2 us
 let ib1_avg = 0

@@ -139,8 +139,8 @@ Benches
 Start-up transient in a false state
   With a 5 ns maximum step, the start-up transient of the whole modulator at
   tt reached res_xhigh_po's false state, with rudel_int1 feeding 2 mA back into
-  the supply. The ``startup`` bench now steps 1 ns at most and refuses a run
-  in which a supply absorbs power.
+  the supply. The ``startup`` bench then stepped 1 ns at most and refused a
+  run in which a supply absorbs power (0.5 ns now, with a repeat; see below).
 
 Small-signal measurements that read the wrong thing
   The first UGF method divided output by input with the loop closed and read
@@ -182,14 +182,15 @@ Latch at its symmetric point in the DC measurement
 
 False state of res_xhigh_po
   The model's body resistance falls with the voltage across it and turns
-  negative above about 200 V a unit. A Newton iterate that visits such a
-  voltage lands in a self-sustaining false state: one mismatch sample at tt
-  put OTA2's summing node at 8.4 kV, drew power back into the supplies and read
-  a 59 % density error. After the int2 change, ``cmfb1`` at ss_cold reached a
-  false operating point with 3.6 V between iin and idum, which its guard
-  caught. The ``mod`` post script now refuses a run in which the supplies
-  absorb power, its operating point pins every integrator node, and every
-  bench that holds the arrays seeds their nodes near vcm.
+  negative above 114 to 2153 V across a unit, by its size. A Newton iterate
+  that visits such a voltage lands in a self-sustaining false state: one
+  mismatch sample at tt put OTA2's summing node at 8.4 kV, drew power back
+  into the supplies and read a 59 % density error. After the int2 change,
+  ``cmfb1`` at ss_cold reached a false operating point with 3.6 V between
+  iin and idum, which its guard caught. The ``mod`` post script now refuses
+  a run in which the supplies absorb power, its operating point pins every
+  integrator node, and every bench that holds the arrays seeds their nodes
+  near vcm.
 
 Mod run at ss_cold stalled with the trapezoidal rule
   With the resonator in place, a 500-clock ``mod`` run at ss_cold had not
@@ -333,3 +334,17 @@ The false state, more often
   commits 909fbe8 and 8b22feb sample 2 did, and its repeat made it the
   longest run of CI, at 19.5 and 21.7 minutes. The state stays a hazard of the kit model;
   ``signoff/pending`` lists it.
+
+Start-up false state in the project's CI
+  The project's CI on commit cf31c8f stopped with an error on the
+  ``startup`` bench at ss_cold: the run ended with a supply absorbing power,
+  res_xhigh_po's false state, so ``startup`` and ``startup_int1`` had no
+  figure there and the planted bias fault could not be judged. The same
+  netlist passed at ss_cold in the local CI run on commit 8b22feb, and again
+  in seven local runs with 0.7 to 2 ns steps (without the ngspice settings
+  that ``signoff sim`` writes) and seven with them and 9.9 to 10.2 us ramps,
+  so the state could not be reproduced here. The bench now steps 0.5 ns at
+  most (1 min 50 s at ss_cold) and, like the ``mod`` bench, repeats a run
+  that ends with a supply absorbing power once on a 0.3 ns step. The repeat
+  was run here by forcing its condition in a copy of the deck: it took
+  4 min 30 s in all and read the same Iref, 7.63 uA.
