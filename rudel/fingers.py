@@ -102,6 +102,34 @@ def merge_fingers(body):
     return merged, others, sum(len(f) for f in groups.values())
 
 
+def canonical_capacitors(others):
+    """Put the extracted wiring capacitors in one order, whatever Magic's.
+
+    Magic writes its coupling capacitors in an order, and with terminals in
+    an orientation, that change from one extraction of the same layout to the
+    next, and the last of the seven digits of a value changes too. ngspice
+    builds its matrix in the order of the netlist, so each order rounds
+    differently and the loop's transient follows a different path. Each
+    capacitor is written with its two nets in name order and its value
+    rounded to 0.01 fF, far below what the extraction resolves, the
+    capacitors are sorted by nets and value, and they are numbered again from
+    C0. Other elements keep their place, ahead of the capacitors.
+    """
+    kept, capacitors = [], []
+    for line in others:
+        fields = line.split()
+        if fields[0][0] in "Cc":
+            if len(fields) != 4:
+                raise ValueError(f"unparsed capacitor line {line!r}")
+            first, second = sorted(fields[1:3])
+            capacitors.append((first, second, round(_number(fields[3]) * 1e15, 2)))
+        else:
+            kept.append(line)
+    capacitors.sort()
+    return kept + [f"C{index} {first} {second} {femtofarads:.2f}f"
+                   for index, (first, second, femtofarads) in enumerate(capacitors)]
+
+
 def schematic_ports(text, name):
     for line in _join_continuations(text.splitlines()):
         fields = line.split()
@@ -127,6 +155,7 @@ def main(argv):
 
     # Merge the fingers and write the schematic's port order
     merged, others, fingers = merge_fingers(body)
+    others = canonical_capacitors(others)
     lines = [f"* {name}, extracted by Magic with parallel fingers merged by rudel.fingers",
              f".subckt {name} {' '.join(wanted)}", *merged, *others, f".ends {name}"]
     out.write_text("\n".join(lines) + "\n")

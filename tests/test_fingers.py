@@ -49,7 +49,9 @@ def test_other_elements_and_ports_are_kept(tmp_path):
     assert lines[1] == ".subckt pair in out bias bias2 mid tail vss"
     assert any(line.startswith("X6 out vss sky130_fd_pr__cap_mim_m3_1") for line in lines)
     assert any(line.startswith("X7 in mid vss") for line in lines)
-    assert "C1 in out 0.5f" in lines
+    # wiring capacitors follow the devices, nets in name order, renumbered,
+    # values to 0.01 fF
+    assert lines[-3:-1] == ["C0 in out 0.50f", "C1 out vss 12.50f"]
     assert lines[-1] == ".ends pair"
 
 
@@ -79,3 +81,27 @@ def test_missing_subckt_fails(tmp_path):
     extracted.write_text("* nothing here\n")
     with pytest.raises(ValueError, match="subckt"):
         merged_devices(tmp_path, extracted=extracted)
+
+
+def test_capacitor_order_does_not_follow_the_extraction(tmp_path):
+    # Magic writes the same capacitors in another order and orientation from
+    # one extraction to the next; the merged netlist must not change with it
+    first, _ = merged_devices(tmp_path)
+    text = (CASES / "fingers_extracted.spice").read_text()
+    # the last digit of a value changes as well
+    text = text.replace("C0 out vss 12.5f", "C9 vss out 12.500001f")
+    lines = text.splitlines()
+    caps = [k for k, line in enumerate(lines) if line.startswith("C")]
+    lines[caps[0]], lines[caps[1]] = lines[caps[1]], lines[caps[0]]
+    shuffled = tmp_path / "shuffled.spice"
+    shuffled.write_text("\n".join(lines) + "\n")
+    second, _ = merged_devices(tmp_path, extracted=shuffled)
+    assert second == first
+
+
+def test_garbled_capacitor_fails(tmp_path):
+    text = (CASES / "fingers_extracted.spice").read_text()
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(text.replace("C0 out vss 12.5f", "C0 out vss"))
+    with pytest.raises(ValueError, match="capacitor"):
+        merged_devices(tmp_path, extracted=garbled)
