@@ -35,14 +35,14 @@ vdac ndac 0 {vcm}
 rdac ndac dac 2k
 
 * Load with the second integrator's input resistors
-* Two res_xhigh_po units per side run from each output to OTA2's summing
-* nodes, as in rudel_int2. OTA2 holds those nodes at vcm in band, and the
+* Two res_high_po units of 50 kOhm per side run from each output to OTA2's
+* summing nodes, as in rudel_int2. OTA2 holds those nodes at vcm in band, and the
 * source here holds them at vcm at every frequency, so the resistors load
 * OTA1 fully at its unity-gain frequency too, the heavier case.
-xr2p_1 r2p op vss sky130_fd_pr__res_xhigh_po_0p69 l=15.85
-xr2p_2 sump r2p vss sky130_fd_pr__res_xhigh_po_0p69 l=15.85
-xr2n_1 r2n on vss sky130_fd_pr__res_xhigh_po_0p69 l=15.85
-xr2n_2 sumn r2n vss sky130_fd_pr__res_xhigh_po_0p69 l=15.85
+xr2p_1 r2p op vss sky130_fd_pr__res_high_po_0p35 l=49.27
+xr2p_2 sump r2p vss sky130_fd_pr__res_high_po_0p35 l=49.27
+xr2n_1 r2n on vss sky130_fd_pr__res_high_po_0p35 l=49.27
+xr2n_2 sumn r2n vss sky130_fd_pr__res_high_po_0p35 l=49.27
 vsump sump vcm_source 0
 vsumn sumn vcm_source 0
 

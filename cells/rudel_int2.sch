@@ -42,7 +42,7 @@ T {degeneration, as R3} 3370 1430 0 0 0.2 0.2 {}
 T {CMFB load, mirrors 1:1 into M11 and M13} 170 1650 0 0 0.2 0.2 {}
 T {dummy load, matches the sense-side drains to cmc} 970 1650 0 0 0.2 0.2 {}
 T {Integrator and DAC2} 40 1800 0 0 0.5 0.5 {}
-T {R2 = 2 units of 50k} 170 1870 0 0 0.2 0.2 {}
+T {R2 = 2 units of 50k, res_high_po: its model has no voltage term, whose negative region gave res_xhigh_po a false state here} 170 1870 0 0 0.2 0.2 {}
 T {second unit} 970 1870 0 0 0.2 0.2 {}
 T {R2 = 2 units of 50k} 1770 1870 0 0 0.2 0.2 {}
 T {second unit} 2570 1870 0 0 0.2 0.2 {}
@@ -50,7 +50,7 @@ T {C2 0.75 pF, bottom plate on the driven side: x2 peak about 0.3 V at ff_hot an
 T {C2 0.75 pF, as C1} 170 2090 0 0 0.2 0.2 {}
 T {T arm Ra = 2 units} 970 2090 0 0 0.2 0.2 {}
 T {second unit} 1770 2090 0 0 0.2 0.2 {}
-T {T shunt 6.2k: Reff = 1.82 MOhm, a2/(a1 c1) = 2.1, centred on the model's SNDR at ss_cold and ff_hot in silicon} 2570 2090 0 0 0.2 0.2 {}
+T {T shunt 6.2k, res_high_po as the arms: Reff = 1.82 MOhm, a2/(a1 c1) = 2.1, centred on the model's SNDR at ss_cold and ff_hot in silicon} 2570 2090 0 0 0.2 0.2 {}
 T {T arm Rb = 2 units} 3370 2090 0 0 0.2 0.2 {}
 T {second unit} 170 2310 0 0 0.2 0.2 {}
 T {T arm Ra = 2 units} 970 2310 0 0 0.2 0.2 {}
@@ -241,19 +241,19 @@ C {devices/lab_pin.sym} 920 1660 0 0 {name=l125 sig_type=std_logic lab=cmx}
 C {devices/lab_pin.sym} 880 1690 0 1 {name=l126 sig_type=std_logic lab=cmx}
 C {devices/lab_pin.sym} 920 1720 0 0 {name=l127 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 1690 0 0 {name=l128 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 100 1910 0 0 {name=R5 L=15.85 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 1910 0 0 {name=R5 L=49.27 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 1880 0 0 {name=l129 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 100 1940 0 0 {name=l130 sig_type=std_logic lab=r2p}
 C {devices/lab_pin.sym} 80 1910 0 1 {name=l131 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 900 1910 0 0 {name=R6 L=15.85 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 1910 0 0 {name=R6 L=49.27 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 1880 0 0 {name=l132 sig_type=std_logic lab=r2p}
 C {devices/lab_pin.sym} 900 1940 0 0 {name=l133 sig_type=std_logic lab=vgp}
 C {devices/lab_pin.sym} 880 1910 0 1 {name=l134 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1700 1910 0 0 {name=R7 L=15.85 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1700 1910 0 0 {name=R7 L=49.27 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1700 1880 0 0 {name=l135 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 1700 1940 0 0 {name=l136 sig_type=std_logic lab=r2n}
 C {devices/lab_pin.sym} 1680 1910 0 1 {name=l137 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2500 1910 0 0 {name=R8 L=15.85 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2500 1910 0 0 {name=R8 L=49.27 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2500 1880 0 0 {name=l138 sig_type=std_logic lab=r2n}
 C {devices/lab_pin.sym} 2500 1940 0 0 {name=l139 sig_type=std_logic lab=vgn}
 C {devices/lab_pin.sym} 2480 1910 0 1 {name=l140 sig_type=std_logic lab=vss}
@@ -263,43 +263,43 @@ C {devices/lab_pin.sym} 3300 1940 0 0 {name=l142 sig_type=std_logic lab=fbn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 2130 0 0 {name=C2 model=cap_mim_m3_1 W=19.2 L=19.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 2100 0 0 {name=l143 sig_type=std_logic lab=vgn}
 C {devices/lab_pin.sym} 100 2160 0 0 {name=l144 sig_type=std_logic lab=fbp}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 900 2130 0 0 {name=R9 L=15.85 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 2130 0 0 {name=R9 L=49.27 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 2100 0 0 {name=l145 sig_type=std_logic lab=dac}
 C {devices/lab_pin.sym} 900 2160 0 0 {name=l146 sig_type=std_logic lab=tp1}
 C {devices/lab_pin.sym} 880 2130 0 1 {name=l147 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1700 2130 0 0 {name=R10 L=15.85 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1700 2130 0 0 {name=R10 L=49.27 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1700 2100 0 0 {name=l148 sig_type=std_logic lab=tp1}
 C {devices/lab_pin.sym} 1700 2160 0 0 {name=l149 sig_type=std_logic lab=tpm}
 C {devices/lab_pin.sym} 1680 2130 0 1 {name=l150 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 2500 2130 0 0 {name=R11 L=17.56 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2500 2130 0 0 {name=R11 L=108.53 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2500 2100 0 0 {name=l151 sig_type=std_logic lab=tpm}
 C {devices/lab_pin.sym} 2500 2160 0 0 {name=l152 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 2480 2130 0 1 {name=l153 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 3300 2130 0 0 {name=R12 L=15.85 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3300 2130 0 0 {name=R12 L=49.27 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3300 2100 0 0 {name=l154 sig_type=std_logic lab=tpm}
 C {devices/lab_pin.sym} 3300 2160 0 0 {name=l155 sig_type=std_logic lab=tp2}
 C {devices/lab_pin.sym} 3280 2130 0 1 {name=l156 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 100 2350 0 0 {name=R13 L=15.85 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 2350 0 0 {name=R13 L=49.27 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 2320 0 0 {name=l157 sig_type=std_logic lab=tp2}
 C {devices/lab_pin.sym} 100 2380 0 0 {name=l158 sig_type=std_logic lab=vgp}
 C {devices/lab_pin.sym} 80 2350 0 1 {name=l159 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 900 2350 0 0 {name=R14 L=15.85 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 2350 0 0 {name=R14 L=49.27 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 2320 0 0 {name=l160 sig_type=std_logic lab=dacb}
 C {devices/lab_pin.sym} 900 2380 0 0 {name=l161 sig_type=std_logic lab=tn1}
 C {devices/lab_pin.sym} 880 2350 0 1 {name=l162 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1700 2350 0 0 {name=R15 L=15.85 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1700 2350 0 0 {name=R15 L=49.27 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1700 2320 0 0 {name=l163 sig_type=std_logic lab=tn1}
 C {devices/lab_pin.sym} 1700 2380 0 0 {name=l164 sig_type=std_logic lab=tnm}
 C {devices/lab_pin.sym} 1680 2350 0 1 {name=l165 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 2500 2350 0 0 {name=R16 L=17.56 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2500 2350 0 0 {name=R16 L=108.53 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2500 2320 0 0 {name=l166 sig_type=std_logic lab=tnm}
 C {devices/lab_pin.sym} 2500 2380 0 0 {name=l167 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 2480 2350 0 1 {name=l168 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 3300 2350 0 0 {name=R17 L=15.85 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3300 2350 0 0 {name=R17 L=49.27 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3300 2320 0 0 {name=l169 sig_type=std_logic lab=tnm}
 C {devices/lab_pin.sym} 3300 2380 0 0 {name=l170 sig_type=std_logic lab=tn2}
 C {devices/lab_pin.sym} 3280 2350 0 1 {name=l171 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 100 2570 0 0 {name=R18 L=15.85 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 2570 0 0 {name=R18 L=49.27 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 2540 0 0 {name=l172 sig_type=std_logic lab=tn2}
 C {devices/lab_pin.sym} 100 2600 0 0 {name=l173 sig_type=std_logic lab=vgn}
 C {devices/lab_pin.sym} 80 2570 0 1 {name=l174 sig_type=std_logic lab=vss}

@@ -35,7 +35,9 @@ The electrode current flows straight into the virtual ground of the first
 integrator, with no input resistor. A 1-bit NRZ DAC of res_xhigh_po resistors
 (DAC1, 375 kOhm) returns full scale, 0.6 V over DAC1, into the same node, so
 full scale is about 1.6 uA at the typical corner. The second integrator takes
-x1 through R2 and the DAC through a T-network (DAC2). A resonator, a
+x1 through R2 and the DAC through a T-network (DAC2), both of res_high_po,
+whose kit model has no voltage term that could give a false operating point
+at OTA2's summing nodes (Design failures). A resonator, a
 T-network of res_xhigh_po from x2 back into iin and idum, puts a zero of the
 noise transfer function in the band. The comparator decides on x2 at each
 rising clock edge, and its latch holds the bit for the whole clock.
@@ -264,11 +266,12 @@ low).
      - 0.08 ns
      - schematic
 
-Where the model's figures say silicon, DAC1, the dummy, R2, DAC2 and the
-resonator carry res_xhigh_po's temperature coefficient from the kit's combined
-model card (x1.069 at 0 C, x0.866 at 85 C against 27 C), which ngspice drops on
-the resistor's behavioural body, and the white part of the input noise is
-scaled as the arrays' 4kT/R. The agree bench instead runs the model at the
+Where the model's figures say silicon, DAC1, the dummy and the resonator
+carry res_xhigh_po's temperature coefficient from the kit's combined model
+card (x1.069 at 0 C, x0.866 at 85 C against 27 C), which ngspice drops on the
+resistor's behavioural body; R2 and DAC2 are res_high_po, whose coefficient
+ngspice applies, so their simulated values stand, and the white part of the
+input noise is scaled as the arrays' 4kT/R. The agree bench instead runs the model at the
 resistor values that ngspice simulates, so that both sides see the same
 circuit.
 

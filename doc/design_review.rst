@@ -108,9 +108,10 @@ sim`` runs of the bench named while the fix was made.
        a clock through its own RC.
      - serious
      - DAC2 is a T-network of two 100 kOhm arms and a shunt to vcm of one
-       res_xhigh_po_5p73 unit, 17.56 um long (about 6.3 kOhm by the kit's
-       sheet and contact values), all res_xhigh_po, so its ratio to R2
-       tracks. With the kit's models a plain resistor delays less than the
+       res_high_po_5p73 unit, 108.53 um long (6.22 kOhm at tt, measured by
+       ngspice), all res_high_po as R2, so its ratio to R2 tracks. Both were
+       res_xhigh_po until its kit model gave OTA2's summing nodes a false
+       state (Design failures, False state at OTA2's summing nodes). With the kit's models a plain resistor delays less than the
        case estimates, but still takes a third to a half of the 7.8 ns
        excess-delay budget.
      - The project row ``dac2_delay`` (at most 1 ns) on the ``dac2`` bench,
@@ -154,7 +155,7 @@ sim`` runs of the bench named while the fix was made.
        resonator's 4kT/R. On the model with every non-ideality the loop first
        peaked at 69.9 dB at ff_hot, so it was re-centred at a ratio of 2.1
        with a 53 MOhm resonator (Design failures): the ideal loop peaks at
-       75.0, 73.0 and 73.2 dB in silicon, and the sndr row reads 72.2, 70.5
+       75.0, 72.8 and 73.2 dB in silicon, and the sndr row reads 72.2, 70.5
        and 70.7 dB (CI runs on commits e0d1b40, 909fbe8 and 8b22feb).
    * - R15
      - The comparator remembers its last decision by more than 1 mV.

@@ -214,9 +214,9 @@ False state in a mismatch sample
   939e979, sample 1 fell into the state (x2 reached 6.3 V) and its repeat
   stopped on a time step too small. The same netlist on commit c9b5b6a met the
   row in the project's CI, and sample 1 rerun later with ``signoff sim`` read
-  0.40 %. The seeds are fixed and ngspice runs on one thread, so the likely
-  cause is a floating-point difference between machines, which decides which
-  sample, if any, meets the state. The lasting remedy, a model or material without the
+  0.40 %. The seeds are fixed and ngspice runs on one thread; the cause of
+  the difference between runs was found later in the extraction's order
+  (Extraction order changed the transient, below). The lasting remedy, a model or material without the
   negative region at OTA2's summing nodes, is not built; the ``mod`` bench's
   repeat and its guards are what stand against the state.
 
@@ -340,11 +340,50 @@ Start-up false state in the project's CI
   ``startup`` bench at ss_cold: the run ended with a supply absorbing power,
   res_xhigh_po's false state, so ``startup`` and ``startup_int1`` had no
   figure there and the planted bias fault could not be judged. The same
-  netlist passed at ss_cold in the local CI run on commit 8b22feb, and again
+  sources passed at ss_cold in the local CI run on commit 8b22feb, and again
   in seven local runs with 0.7 to 2 ns steps (without the ngspice settings
   that ``signoff sim`` writes) and seven with them and 9.9 to 10.2 us ramps,
-  so the state could not be reproduced here. The bench now steps 0.5 ns at
+  so the state could not be reproduced here; the extraction's order, which
+  changed between runs until commit 097d64a (below), is the likely reason
+  that the project's CI took another path. The bench now steps 0.5 ns at
   most (1 min 50 s at ss_cold) and, like the ``mod`` bench, repeats a run
   that ends with a supply absorbing power once on a 0.3 ns step. The repeat
   was run here by forcing its condition in a copy of the deck: it took
   4 min 30 s in all and read the same Iref, 7.63 uA.
+
+Extraction order changed the transient
+  The local CI run on commit 8e6fed3, with the same netlists as on commit
+  8b22feb, put mismatch sample 2 into the false state on its repeat as well
+  (the supplies absorbed 12.2 mW at clock 439), so density_mismatch had no
+  figure; on commit 8b22feb the same sample met the row on its repeat. The
+  merged extraction of rudel_int1 differed between the two runs: Magic writes
+  its coupling capacitors in an order and with terminals in an orientation
+  that change from one extraction of the same layout to the next, and the
+  last of the seven digits of some values changes too. ngspice builds its
+  matrix in netlist order, so each extraction rounded differently and the
+  chaotic loop took another path. rudel.fingers now writes the capacitors
+  with their nets in name order, rounded to 0.01 fF and sorted; six
+  extractions, the one of that CI run among them, gave the same merged
+  netlist byte for byte.
+
+False state at OTA2's summing nodes
+  With the merged extraction fixed, mismatch sample 2 at tt fell into the
+  false state on its run and on its repeat (``signoff sim`` of the mod bench
+  on commit 097d64a: the supplies absorbed 12.3 mW at clock 182). The same
+  deck with rudel_int2's inner nodes saved showed where: 0.7 ns after the
+  clock edge at 30.32 us, in one 77 ps step, r2p, the node between R2's two
+  units, went to 265 V and the DAC2 T-network's tp2 to 105 V, past the 121 V
+  across which the body of a 15.85 um res_xhigh_po_0p69 unit turns negative.
+  Both units at r2p then fed current into it, and it ran away to 6.8e7 V. R2
+  and DAC2 are now res_high_po, whose kit model is linear: 49.27 um units of
+  the 0.35 um resistor for the 50 kOhm units, and a 108.53 um unit of the
+  5.73 um one for the shunt, sized to the values that ngspice gives the old
+  units at tt and 27 C (49.98 and 6.22 kOhm). ngspice applies res_high_po's
+  temperature coefficient (+0.514e-3 /K), so the model's silicon factor no
+  longer touches R2 and DAC2, and the budget scales them by their own sheet
+  and coefficient. After the change, on the schematic at tt: the five
+  mismatch samples met density_mismatch at 0.40 to 0.45 % with no repeat,
+  dac2_delay rose from 0.10 to 0.25 ns with the longer units' capacitance,
+  loop2_pm read 69.9 deg and noise 80.8 pA; the model bench read sndr
+  70.8 dB at ss_cold and 70.6 dB at ff_hot (``signoff sim``, one corner a
+  run). rudel_int1's drawn arrays and the resonator stay res_xhigh_po.

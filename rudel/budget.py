@@ -17,6 +17,12 @@ XHIGH_TC1 = -2.47e-3
 XHIGH_TC2 = 2.7e-6
 XHIGH_TNOM_C = 25.0
 
+# Body temperature coefficient of res_high_po (R2 and DAC2 of rudel_int2) in
+# the same card; ngspice applies it, so it holds in simulation and silicon.
+HIGH_TC1 = 0.514e-3
+HIGH_TC2 = 1.22e-6
+HIGH_TNOM_C = 30.0
+
 
 @dataclass(frozen=True)
 class Corner:
@@ -26,12 +32,14 @@ class Corner:
     temp_c: float
     res_factor: float
     cap_factor: float
+    # res_high_po sheet at the corner, 370 and 277 against 325 ohm/sq
+    high_res_factor: float
 
 
 CORNERS = (
-    Corner("tt", "tt", 1.80, 27.0, 1.00, 1.000),
-    Corner("ss_cold", "ss", 1.62, 0.0, 1.15, 1.115),
-    Corner("ff_hot", "ff", 1.98, 85.0, 0.85, 0.885),
+    Corner("tt", "tt", 1.80, 27.0, 1.00, 1.000, 1.0),
+    Corner("ss_cold", "ss", 1.62, 0.0, 1.15, 1.115, 370.0 / 325.0),
+    Corner("ff_hot", "ff", 1.98, 85.0, 0.85, 0.885, 277.0 / 325.0),
 )
 
 
@@ -134,6 +142,14 @@ def xhigh_resistance(nominal_ohm, corner, silicon=True):
     return value
 
 
+def high_po_resistance(nominal_ohm, corner):
+    """res_high_po value at a corner, its temperature coefficient included."""
+    def body(temp):
+        delta = temp - HIGH_TNOM_C
+        return 1 + HIGH_TC1 * delta + HIGH_TC2 * delta**2
+    return nominal_ohm * corner.high_res_factor * body(corner.temp_c) / body(NOMINAL_TEMP_C)
+
+
 def full_scale(rdac1_ohm, vref, vcm):
     return (vref - vcm) / rdac1_ohm
 
@@ -157,15 +173,21 @@ def rdac2_for_ratio(ratio, rdac1_ohm, cint, r2_ohm, fs, vref, vcm):
 
 
 def corner_loop_ratio(ratio, corner, silicon=True):
-    """a2/(a1 c1) at a corner; it goes as RDAC1 Cint R2/RDAC2, so as R C."""
+    """a2/(a1 c1) at a corner; it goes as RDAC1 Cint R2/RDAC2, so as RDAC1 Cint.
+
+    R2 and RDAC2 are both res_high_po, so their ratio holds at every corner.
+    """
     resistance = xhigh_resistance(1.0, corner, silicon)
     return ratio * resistance * corner.cap_factor
 
 
 def corner_resonator(resonator, corner, silicon=True):
-    """Resonator coefficient at a corner; it goes as 1/(Rres Cint R2 C2), so as 1/(R C)^2."""
-    rc = xhigh_resistance(1.0, corner, silicon) * corner.cap_factor
-    return resonator / rc**2
+    """Resonator coefficient at a corner; it goes as 1/(Rres Cint R2 C2).
+
+    Rres is res_xhigh_po and R2 res_high_po.
+    """
+    resistances = xhigh_resistance(1.0, corner, silicon) * high_po_resistance(1.0, corner)
+    return resonator / (resistances * corner.cap_factor**2)
 
 
 def resonator_coefficient(reff_ohm, cint, r2_ohm, c2, fs):
@@ -372,10 +394,11 @@ def state_swing(level, design=DESIGN, clocks=4096, settle=256):
 
 
 def corner_design(corner, design=DESIGN, silicon=False):
-    """The design with every res_xhigh_po value and capacitor at a corner."""
+    """The design with every resistor and capacitor at a corner."""
     resistance = xhigh_resistance(1.0, corner, silicon)
     capacitance = corner.cap_factor
-    return replace(design, rdac1=design.rdac1 * resistance, r2=design.r2 * resistance,
+    return replace(design, rdac1=design.rdac1 * resistance,
+                   r2=high_po_resistance(design.r2, corner),
                    cint=design.cint * capacitance, c2=design.c2 * capacitance,
                    loop_ratio=corner_loop_ratio(design.loop_ratio, corner, silicon),
                    resonator_x2_arm=design.resonator_x2_arm * resistance,

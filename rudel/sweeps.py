@@ -35,9 +35,11 @@ DR_LEVELS = tuple(float(level) for level in np.arange(-100.0, -9.0, 5.0)) + (
 # res_xhigh_po values and the DAC1 currents that follow them
 # ngspice drops the body's temperature coefficient, so the block benches see
 # the 27 C value at every corner, and the sweeps put the silicon factor back.
-SILICON_RESISTORS = ("rdac1_ohm", "rdummy_ohm", "r2_ohm", "rdac2_ohm", "rres_ohm")
+SILICON_RESISTORS = ("rdac1_ohm", "rdummy_ohm", "rres_ohm")
 SILICON_CURRENTS = ("dac1_sink_a", "dac1_source_a")
-SILICON_OPTIONAL = ("dac2_arm_ohm",)
+# res_high_po values (R2 and DAC2 of rudel_int2): ngspice applies their
+# temperature coefficient, so the block benches' values stand as measured.
+HIGH_PO_RESISTORS = ("r2_ohm", "rdac2_ohm")
 
 
 # Parameters
@@ -48,7 +50,7 @@ def load_params(path):
     if not path.is_file():
         raise FileNotFoundError(f"no model parameters at {path}")
     params = json.loads(path.read_text())
-    needed = ("corner", "temp_c", "fs_hz") + SILICON_RESISTORS + SILICON_CURRENTS
+    needed = ("corner", "temp_c", "fs_hz") + SILICON_RESISTORS + HIGH_PO_RESISTORS + SILICON_CURRENTS
     missing = [key for key in needed if key not in params]
     if missing:
         raise ValueError(f"{path} lacks {', '.join(missing)}")
@@ -70,9 +72,8 @@ def silicon(params):
     """The parameters with the silicon temperature factor of res_xhigh_po, and that factor."""
     factor = budget.xhigh_temperature_factor(params["temp_c"])
     scaled = dict(params)
-    for key in SILICON_RESISTORS + SILICON_OPTIONAL:
-        if key in params:
-            scaled[key] = params[key] * factor
+    for key in SILICON_RESISTORS:
+        scaled[key] = params[key] * factor
     for key in SILICON_CURRENTS:
         scaled[key] = params[key] / factor
     # Scale the white noise as the arrays' 4kT/R, which makes most of it

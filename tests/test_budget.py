@@ -89,12 +89,25 @@ def test_loop_ratio_follows_the_corner_rc():
     assert cold == pytest.approx(2.74, abs=0.01)
 
 
-def test_resonator_follows_the_inverse_square_of_the_corner_rc():
+def test_high_po_follows_its_sheet_and_the_coefficient_that_ngspice_applies():
+    assert budget.high_po_resistance(100e3, corner("tt")) == pytest.approx(100e3)
+    # 1 + 0.514e-3 dT + 1.22e-6 dT^2 about 30 C, against its value at 27 C
+    hot = (1 + 0.514e-3 * 55 + 1.22e-6 * 55**2) / (1 - 0.514e-3 * 3 + 1.22e-6 * 9)
+    assert budget.high_po_resistance(100e3, corner("ff_hot")) == pytest.approx(
+        100e3 * 277 / 325 * hot)
+    cold = (1 - 0.514e-3 * 30 + 1.22e-6 * 30**2) / (1 - 0.514e-3 * 3 + 1.22e-6 * 9)
+    assert budget.high_po_resistance(100e3, corner("ss_cold")) == pytest.approx(
+        100e3 * 370 / 325 * cold)
+    assert cold == pytest.approx(0.9872, abs=1e-4)
+
+
+def test_resonator_follows_the_inverse_of_both_resistors_and_the_capacitors():
     hot = budget.corner_resonator(4e-4, corner("ff_hot"))
-    assert hot == pytest.approx(4e-4 / (0.85 * 0.86579 * 0.885)**2, rel=1e-4)
-    assert hot == pytest.approx(9.43e-4, rel=2e-3)
+    high = budget.high_po_resistance(1.0, corner("ff_hot"))
+    assert hot == pytest.approx(4e-4 / (0.85 * 0.86579 * high * 0.885**2), rel=1e-4)
     cold = budget.corner_resonator(4e-4, corner("ss_cold"), silicon=False)
-    assert cold == pytest.approx(4e-4 / (1.15 * 1.115)**2)
+    assert cold == pytest.approx(4e-4 / (1.15 * budget.high_po_resistance(1.0, corner("ss_cold"))
+                                         * 1.115**2))
     assert budget.corner_resonator(4e-4, corner("tt")) == pytest.approx(4e-4)
 
 
@@ -145,7 +158,9 @@ def test_x2_swing_at_half_and_most_of_full_scale():
 def test_corner_design_scales_the_ratio_and_the_resonator():
     hot = budget.corner_design(corner("ff_hot"))
     assert hot.loop_ratio == pytest.approx(2.1 * 0.85 * 0.885)
-    assert hot.resonator == pytest.approx(DESIGN.resonator / (0.85 * 0.885)**2)
+    assert hot.resonator == pytest.approx(budget.corner_resonator(DESIGN.resonator,
+                                                                  corner("ff_hot"), silicon=False))
+    assert hot.r2 == pytest.approx(budget.high_po_resistance(DESIGN.r2, corner("ff_hot")))
     cold = budget.corner_design(corner("ss_cold"), silicon=True)
     assert cold.resonator == pytest.approx(budget.corner_resonator(DESIGN.resonator,
                                                                    corner("ss_cold")))

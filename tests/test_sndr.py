@@ -277,8 +277,11 @@ def test_silicon_factor_scales_every_xhigh_value():
     params = sweeps.load_params(CASES / "sndr_model_params.json")
     scaled, factor = sweeps.silicon(params)
     assert factor == pytest.approx(1.0687, abs=1e-4)
-    for key in ("rdac1_ohm", "rdummy_ohm", "r2_ohm", "rdac2_ohm", "rres_ohm"):
+    for key in ("rdac1_ohm", "rdummy_ohm", "rres_ohm"):
         assert scaled[key] == pytest.approx(params[key] * factor)
+    # R2 and DAC2 are res_high_po, whose coefficient ngspice applies itself
+    for key in ("r2_ohm", "rdac2_ohm"):
+        assert scaled[key] == params[key]
     for key in ("dac1_sink_a", "dac1_source_a", "noise_white_a2hz"):
         assert scaled[key] == pytest.approx(params[key] / factor)
     assert scaled["cint_f"] == params["cint_f"]
@@ -286,13 +289,13 @@ def test_silicon_factor_scales_every_xhigh_value():
     assert sweeps.full_scale(scaled) == pytest.approx((1.3913e-6 + 1.3901e-6) / 2 / factor)
 
 
-def test_silicon_factor_reaches_dac2_arms_and_an_open_resonator(tmp_path):
+def test_silicon_factor_leaves_dac2_arms_and_an_open_resonator(tmp_path):
     params = dict(json.loads((CASES / "sndr_model_params.json").read_text()),
                   dac2_arm_ohm=115e3, rres_ohm=math.inf)
     path = tmp_path / "model_params.json"
     path.write_text(json.dumps(params))
     scaled, factor = sweeps.silicon(sweeps.load_params(path))
-    assert scaled["dac2_arm_ohm"] == pytest.approx(115e3 * factor)
+    assert scaled["dac2_arm_ohm"] == 115e3
     assert scaled["rres_ohm"] == math.inf
 
 

@@ -15,7 +15,7 @@ A resonator feeds x2 back into iin and idum through a T-network of
 res_xhigh_po in rudel_int2, which puts a zero of the noise transfer function in
 the band. The ratio of the loop's coefficients, 2.1 at the typical corner,
 follows the absolute RC product, which in silicon spans about 2.1 : 1 over the
-corners. With the resonator the ideal loop peaks at 75.0, 73.0 and 73.2 dB at
+corners. With the resonator the ideal loop peaks at 75.0, 72.8 and 73.2 dB at
 tt, ss_cold and ff_hot in silicon, against 72.4, 70.6 and 70.0 dB without it
 (`make budget`). The real-number model, with every block's parameters
 measured at the corner, puts the peak SNDR 2 to 3 dB lower.
