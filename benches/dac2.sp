@@ -21,7 +21,8 @@ xdut vcm vcm dac dacb vcm op on vcm vcm cmc cmc ib2 vcm vcm vdd vss rudel_int2
 vsum xdut.vgp 0 {vcm}
 
 * reference: one plain res_xhigh_po DAC2 of 2.13 MOhm, 20 units in series, the
-* T-network's value before the loop was re-centred (1.81 MOhm at tt since)
+* T-network's value before the loop was re-centred (1.82 MOhm at tt since,
+* of res_high_po)
 vplain nplain 0 pwl(0 0 10n 0 10.1n {vref})
 xp1 nplain p1 vss sky130_fd_pr__res_xhigh_po_0p35 l=14.49
 xp2 p1 p2 vss sky130_fd_pr__res_xhigh_po_0p35 l=14.49

@@ -15,7 +15,8 @@ shunt from 14.58 to 17.56 um and a 3 MOhm resonator shunt in rudel_int2).
 ``make crossings`` was not run again on that change, so the rows of the
 second integrator (loop2_pm, cmfb2_pm, dac2_delay) and the +-1 uA runs stand
 for the earlier circuit; the first integrator, comparator and bias are
-unchanged.
+unchanged. Nor was it run after commit 7ea4a8e, which made R2 and DAC2
+res_high_po, or after the startup bench's step went from 1 to 0.5 ns.
 
 .. list-table:: Crossings
    :header-rows: 1

@@ -65,8 +65,9 @@ Ports
        which sits near vcm. Full scale is vref/(2 RDAC1): 1.60 uA at tt,
        1.39 uA at ss_cold and 1.88 uA at ff_hot in simulation (mod bench),
        and 1.59, 1.30 and 2.16 uA in silicon with res_xhigh_po's temperature
-       coefficient (model bench), both from the CI run on commit 8b22feb. The specified +-1 uA stays inside the loop's stable range
-       at every corner.
+       coefficient (model bench), both from the CI run on commit 7ea4a8e.
+       The specified +-1 uA stays inside the loop's stable range at every
+       corner.
    * - idum
      - in
      - Matched dummy input: connect a cell like the electrode's, or the
@@ -94,7 +95,7 @@ Ports
        shunt). Full scale follows it; the system's gain calibration takes out
        its error. The benches feed it through 100 Ohm with 100 pF at the pin;
        its mean moved by 79 uV between the two levels of the mod run at tt
-       (the CI run on commit 8b22feb).
+       (the CI run on commit 7ea4a8e).
    * - dout, doutb
      - out
      - The stream and its complement, held for a whole clock. dout is 1 while
@@ -113,7 +114,7 @@ Every figure below names its source: the model (the real-number model with
 block parameters measured at that corner), the schematic, or the extracted
 layout of rudel_int1 in the loop with the other cells from their schematics.
 Unless a row says otherwise, the figures come from the CI run of ``.ci/run``
-on a clean clone of commit 8b22feb, at tt (1.8 V, 27 C), ss_cold (ss,
+on a clean clone of commit 7ea4a8e, at tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap
 low).
 
@@ -130,8 +131,8 @@ low).
    * - sndr: peak SNDR in 80 kHz
      - at least 70 dB
      - 72.2 dB
-     - 70.5 dB
-     - 70.7 dB
+     - 70.8 dB
+     - 70.6 dB
      - model, silicon
    * - sndr_typ (stretch)
      - at least 74 dB at tt
@@ -141,27 +142,27 @@ low).
      - model, silicon
    * - model_agreement: density, model against transistors
      - at most 1.5 %
-     - 0.59 %
-     - 0.44 %
-     - 0.09 %
+     - 0.65 %
+     - 0.45 %
+     - 0.03 %
      - model and extracted
    * - dc_1ua (project row): +-1 uA held, density error
      - at most 2 %
      - 0.15 %
-     - 0.14 %
      - 0.15 %
+     - 0.14 %
      - model, silicon
    * - SNDR at a 1 uA sine, peak x1 and x2 (printed, R22)
      -
-     - 71.2 dB, 77 mV, 145 mV
-     - 70.1 dB, 73 mV, 108 mV
-     - 70.1 dB, 107 mV, 327 mV
+     - 71.4 dB, 77 mV, 147 mV
+     - 70.3 dB, 74 mV, 122 mV
+     - 70.3 dB, 109 mV, 278 mV
      - model, silicon
    * - noise: input noise, 0.1 Hz to 80 kHz (.noise estimate)
      - at most 110 pA
      - 80.8 pA
      - 73.4 pA
-     - 95.6 pA
+     - 95.7 pA
      - extracted
    * - noise_typ (stretch)
      - at most 85 pA at tt
@@ -177,27 +178,27 @@ low).
      - extracted
    * - loop1_pm
      - at least 55 deg
-     - 70.9 deg
-     - 70.9 deg
-     - 72.4 deg
+     - 71.0 deg
+     - 71.0 deg
+     - 72.3 deg
      - extracted
    * - cmfb1_pm
      - at least 50 deg
      - 81.2 deg
-     - 88.8 deg
-     - 85.9 deg
+     - 89.0 deg
+     - 85.7 deg
      - extracted
    * - loop2_pm
      - at least 55 deg
-     - 69.5 deg
-     - 68.3 deg
-     - 72.7 deg
+     - 69.9 deg
+     - 69.3 deg
+     - 72.4 deg
      - schematic
    * - cmfb2_pm
      - at least 50 deg
-     - 143.2 deg
-     - 139.9 deg
-     - 140.2 deg
+     - 143.1 deg
+     - 137.0 deg
+     - 143.8 deg
      - schematic
    * - startup: Iref after a ramp of the whole modulator from 0 V
      - at least 1 uA
@@ -213,25 +214,25 @@ low).
      - extracted
    * - function_tt: density error, whole modulator
      - at most 2 % at tt
-     - 0.46 %
+     - 0.55 %
      -
      -
      - extracted
    * - density_pos: +0.5 of full scale
      - at most 2 %
+     - 0.55 %
+     - 0.49 %
      - 0.44 %
-     - 0.48 %
-     - 0.41 %
      - extracted
    * - density_neg: -0.5 of full scale
      - at most 2 %
-     - 0.46 %
+     - 0.35 %
      - 0.41 %
-     - 0.45 %
+     - 0.47 %
      - extracted
    * - density_mismatch: 5 fixed-seed samples at tt
      - at most 2 %
-     - 0.41 to 0.45 %
+     - 0.40 to 0.45 %
      -
      -
      - extracted
@@ -261,9 +262,9 @@ low).
      - schematic
    * - dac2_delay (project row)
      - at most 1 ns
-     - 0.10 ns
-     - 0.14 ns
-     - 0.08 ns
+     - 0.25 ns
+     - 0.33 ns
+     - 0.18 ns
      - schematic
 
 Where the model's figures say silicon, DAC1, the dummy and the resonator
@@ -275,7 +276,7 @@ input noise is scaled as the arrays' 4kT/R. The agree bench instead runs the mod
 resistor values that ngspice simulates, so that both sides see the same
 circuit.
 
-The SNDR rows are met with little margin: 0.5 dB at the worst corner. The
+The SNDR rows are met with little margin: 0.6 dB at the worst corner. The
 loop is second order with a 1-bit quantizer at an OSR of 64, whose ideal peak
 is 73 to 75 dB over the corners; the model's finite OTA gain, 1 to 2 ns of
 excess loop delay and the input noise take 2 to 3 dB of that. The stretch

@@ -111,15 +111,17 @@ sim`` runs of the bench named while the fix was made.
        res_high_po_5p73 unit, 108.53 um long (6.22 kOhm at tt, measured by
        ngspice), all res_high_po as R2, so its ratio to R2 tracks. Both were
        res_xhigh_po until its kit model gave OTA2's summing nodes a false
-       state (Design failures, False state at OTA2's summing nodes). With the kit's models a plain resistor delays less than the
-       case estimates, but still takes a third to a half of the 7.8 ns
+       state (Design failures, False state at OTA2's summing nodes). With
+       the kit's models a plain resistor delays less than the case
+       estimates, but still takes a third to a half of the 7.8 ns
        excess-delay budget.
      - The project row ``dac2_delay`` (at most 1 ns) on the ``dac2`` bench,
        which also prints the delay of a plain resistor of 2.13 MOhm, the
        T-network's value before the loop was re-centred: 3.05 ns at tt and
-       4.17 ns at ss_cold, against 0.10 and 0.14 ns for the T-network, now
-       1.81 and 2.09 MOhm (CI run on commit 8b22feb). The model takes DAC2's delay
-       from the block decks (0.10 ns at tt, the same run).
+       4.17 ns at ss_cold, against 0.25 and 0.33 ns for the T-network of
+       res_high_po, now 1.82 MOhm at tt (CI run on commit 7ea4a8e; 0.10 and
+       0.14 ns with res_xhigh_po on commit 8b22feb). The model takes DAC2's
+       delay from the block decks (0.25 ns at tt, the same run).
    * - C2
      - Rise and fall skew of the single-ended DAC1 adds distortion that the
        model leaves out.
@@ -132,14 +134,14 @@ sim`` runs of the bench named while the fix was made.
        CI run on commit 939e979).
        The model takes separate DAC1 sink and source currents and edge
        delays from the block decks (0.81 and 0.85 ns at tt, CI run on commit
-       8b22feb).
+       7ea4a8e).
    * - C3
      - 1 uA exceeds the stable range at res high and 0 C.
      - serious
      - RDAC1 = 375 kOhm, so 1 uA is 0.77 of full scale there.
      - ``tests/test_budget.py``, and the project row ``dc_1ua`` of the model
        bench (+-1 uA held at each corner's silicon full scale, at most 2 %):
-       0.15, 0.14 and 0.15 % (CI runs on commits 909fbe8 and 8b22feb).
+       0.15, 0.15 and 0.14 % (CI run on commit 7ea4a8e).
    * - R14
      - In silicon, res_xhigh_po's temperature coefficient and the RC corners
        move the loop ratio a2/(a1 c1) from 2.0 to 1.30 at ff_hot and 2.74 at
@@ -155,8 +157,9 @@ sim`` runs of the bench named while the fix was made.
        resonator's 4kT/R. On the model with every non-ideality the loop first
        peaked at 69.9 dB at ff_hot, so it was re-centred at a ratio of 2.1
        with a 53 MOhm resonator (Design failures): the ideal loop peaks at
-       75.0, 72.8 and 73.2 dB in silicon, and the sndr row reads 72.2, 70.5
-       and 70.7 dB (CI runs on commits e0d1b40, 909fbe8 and 8b22feb).
+       75.0, 72.8 and 73.2 dB in silicon, and the sndr row reads 72.2, 70.8
+       and 70.6 dB (CI run on commit 7ea4a8e, with R2 and DAC2 of
+       res_high_po; 72.2, 70.5 and 70.7 dB on commit 8b22feb before).
    * - R15
      - The comparator remembers its last decision by more than 1 mV.
      - minor
@@ -185,7 +188,8 @@ sim`` runs of the bench named while the fix was made.
        with 2 x 250 clocks, the three agree runs took 15 to 16 minutes each
        and pushed CI to 31 min 23 s. In the CI run on commit 909fbe8, with
        2 x 150 clocks, they took 6.4 to 6.6 minutes each, and CI 21 min 51 s;
-       on commit 8b22feb 6.9 to 7.4 minutes, and CI 24 min 37 s.
+       on commit 8b22feb 6.9 to 7.4 minutes, and CI 24 min 37 s; on commit
+       7ea4a8e 5.3 to 5.8 minutes, and CI 19 min 22 s.
    * - R18
      - The extracted rudel_int1 is simulated finger by finger.
      - serious
@@ -208,8 +212,8 @@ sim`` runs of the bench named while the fix was made.
      - agree runs the model at the resistor values that the transistors
        simulate and prints which setting it used; the model bench, the
        sweeps and the datasheet use the silicon coefficient.
-     - model_agreement: 0.59, 0.44 and 0.09 % at tt, ss_cold and ff_hot
-       against 1.5 % (CI run on commit 8b22feb, 2 x 150 clocks).
+     - model_agreement: 0.65, 0.45 and 0.03 % at tt, ss_cold and ff_hot
+       against 1.5 % (CI run on commit 7ea4a8e, 2 x 150 clocks).
    * - R21
      - No run shows the first integrator's own start-up.
      - serious
@@ -224,6 +228,6 @@ sim`` runs of the bench named while the fix was made.
      - The transistor run at ss_cold uses 1.069 uA, 0.77 of its measured full
        scale as 1 uA is in silicon at 0 C.
      - ``mod_1ua`` in ``make crossings``, recorded in Crossings. The model
-       bench prints the SNDR and the peaks of x1 and x2 at a 1 uA sine (71.2,
-       70.1 and 70.1 dB; x2 145, 108 and 327 mV) and holds +-1 uA held under
-       the project row ``dc_1ua`` (CI run on commit 8b22feb).
+       bench prints the SNDR and the peaks of x1 and x2 at a 1 uA sine (71.4,
+       70.3 and 70.3 dB; x2 147, 122 and 278 mV) and holds +-1 uA held under
+       the project row ``dc_1ua`` (CI run on commit 7ea4a8e).

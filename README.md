@@ -44,14 +44,13 @@ dout is 1 while DAC1 sinks current from iin, so the mean of the stream, taken as
 ## Results
 
 Every figure below comes from the CI run of `.ci/run` on a clean clone of
-commit 8b22feb, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res
+commit 7ea4a8e, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res
 and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). `signoff run
 signoff/rudel_int1.toml` and `signoff run signoff/rudel.toml` both ended SIGNOFF
-PASS. The run took 24 min 37 s on 8 cores, about 140 CPU-minutes as the
-run folders' file times add up (no CPU counter was kept). In that run one
-mismatch sample fell into res_xhigh_po's false state and met the row on its
-repeat, which took it to 21.7 minutes against 10.8 to 11.5 for the other mod
-runs (Design failures).
+PASS. The run took 19 min 22 s on 8 cores and 104.7 CPU-minutes of user time
+(the shell's `time` around `.ci/run`). No run fell into res_xhigh_po's false
+state or needed its repeat; R2 and DAC2 of rudel_int2, where a mismatch sample
+had met that state, are res_high_po since that commit (Design failures).
 
 The drawn first integrator, alone (`signoff/rudel_int1.toml`): zero DRC errors
 in KLayout's deck and Magic's full rules, an LVS match, a capacitance-only
@@ -70,36 +69,37 @@ res_xhigh_po's temperature coefficient put back (the datasheet says how).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| sndr: peak SNDR in 80 kHz | at least 70 dB | 72.2 dB | 70.5 dB | 70.7 dB | model, silicon |
+| sndr: peak SNDR in 80 kHz | at least 70 dB | 72.2 dB | 70.8 dB | 70.6 dB | model, silicon |
 | sndr_typ (stretch) | at least 74 dB at tt | 72.2 dB, not met |  |  | model, silicon |
-| model_agreement: density, model against transistors | at most 1.5 % | 0.59 % | 0.44 % | 0.09 % | model and extracted |
-| dc_1ua (project row): +-1 uA held, density error | at most 2 % | 0.15 % | 0.14 % | 0.15 % | model, silicon |
-| SNDR at a 1 uA sine, peak x1 and x2 (printed, R22) |  | 71.2 dB, 77 mV, 145 mV | 70.1 dB, 73 mV, 108 mV | 70.1 dB, 107 mV, 327 mV | model, silicon |
-| noise: input noise, 0.1 Hz to 80 kHz (.noise estimate) | at most 110 pA | 80.8 pA | 73.4 pA | 95.6 pA | extracted |
+| model_agreement: density, model against transistors | at most 1.5 % | 0.65 % | 0.45 % | 0.03 % | model and extracted |
+| dc_1ua (project row): +-1 uA held, density error | at most 2 % | 0.15 % | 0.15 % | 0.14 % | model, silicon |
+| SNDR at a 1 uA sine, peak x1 and x2 (printed, R22) |  | 71.4 dB, 77 mV, 147 mV | 70.3 dB, 74 mV, 122 mV | 70.3 dB, 109 mV, 278 mV | model, silicon |
+| noise: input noise, 0.1 Hz to 80 kHz (.noise estimate) | at most 110 pA | 80.8 pA | 73.4 pA | 95.7 pA | extracted |
 | noise_typ (stretch) | at most 85 pA at tt | 80.8 pA |  |  | extracted |
 | ota1_ugf | at least 40 MHz | 57.9 MHz | 46.5 MHz | 77.5 MHz | extracted |
-| loop1_pm | at least 55 deg | 70.9 deg | 70.9 deg | 72.4 deg | extracted |
-| cmfb1_pm | at least 50 deg | 81.2 deg | 88.8 deg | 85.9 deg | extracted |
-| loop2_pm | at least 55 deg | 69.5 deg | 68.3 deg | 72.7 deg | schematic |
-| cmfb2_pm | at least 50 deg | 143.2 deg | 139.9 deg | 140.2 deg | schematic |
+| loop1_pm | at least 55 deg | 71.0 deg | 71.0 deg | 72.3 deg | extracted |
+| cmfb1_pm | at least 50 deg | 81.2 deg | 89.0 deg | 85.7 deg | extracted |
+| loop2_pm | at least 55 deg | 69.9 deg | 69.3 deg | 72.4 deg | schematic |
+| cmfb2_pm | at least 50 deg | 143.1 deg | 137.0 deg | 143.8 deg | schematic |
 | startup: Iref after a ramp of the whole modulator from 0 V | at least 1 uA | 9.96 uA | 7.63 uA | 14.76 uA | extracted |
 | startup_int1 (project row): rudel_int1 supply current after that ramp | at least 150 uA | 321 uA | 246 uA | 476 uA | extracted |
-| function_tt: density error, whole modulator | at most 2 % at tt | 0.46 % |  |  | extracted |
-| density_pos: +0.5 of full scale | at most 2 % | 0.44 % | 0.48 % | 0.41 % | extracted |
-| density_neg: -0.5 of full scale | at most 2 % | 0.46 % | 0.41 % | 0.45 % | extracted |
-| density_mismatch: 5 fixed-seed samples at tt | at most 2 % | 0.41 to 0.45 % |  |  | extracted |
+| function_tt: density error, whole modulator | at most 2 % at tt | 0.55 % |  |  | extracted |
+| density_pos: +0.5 of full scale | at most 2 % | 0.55 % | 0.49 % | 0.44 % | extracted |
+| density_neg: -0.5 of full scale | at most 2 % | 0.35 % | 0.41 % | 0.47 % | extracted |
+| density_mismatch: 5 fixed-seed samples at tt | at most 2 % | 0.40 to 0.45 % |  |  | extracted |
 | power | at most 1.1 mW at tt | 0.821 mW |  |  | extracted |
 | comparator_delay (project row): clock to q at 10 mV | at most 2 ns | 0.64 ns | 0.96 ns | 0.51 ns | schematic |
 | dac_skew (project row) | at most 50 ps | 27.5 ps | 36.9 ps | 18.8 ps | schematic |
 | comparator_memory (project row) | at most 1 mV | below 0.008 mV | below 0.008 mV | below 0.008 mV | schematic |
-| dac2_delay (project row) | at most 1 ns | 0.10 ns | 0.14 ns | 0.08 ns | schematic |
+| dac2_delay (project row) | at most 1 ns | 0.25 ns | 0.33 ns | 0.18 ns | schematic |
 
 Both planted circuit faults were caught: the bias start-up device draining
 the wrong line fails startup, and DAC2's shunts placed from the narrower
-resistor symbol fail sndr (69.8 dB at tt and 67.7 dB at ss_cold).
+resistor symbol fail sndr (67.8 dB at ss_cold; 70.1 dB at tt and 72.1 dB at
+ff_hot).
 
 The whole modulator converts at every corner on transistors. The figure shows
-the mod run at tt from the CI run on commit 8b22feb, with the extracted rudel_int1: 50
+the mod run at tt from the CI run on commit 7ea4a8e, with the extracted rudel_int1: 50
 settling and 200 measured clocks at -0.5 and at +0.5 of full scale, with the
 input current per clock and the running density.
 
