@@ -292,7 +292,7 @@ values and noise, 2^16 clocks after 4096 settling clocks, with tones in bins
 61, 173 and 313 (9.5, 27 and 49 kHz), and averages the noise-to-signal ratio
 over the tones at each amplitude. The results are in ``sndr_sweep.csv``.
 
-.. list-table:: Long-record sweeps on the model, silicon resistor values (make sndr-sweep and make dr-sweep on commit e0d1b40)
+.. list-table:: Long-record sweeps on the model, silicon resistor values (make sndr-sweep and make dr-sweep on commit f90147a)
    :header-rows: 1
 
    * - Figure
@@ -300,13 +300,13 @@ over the tones at each amplitude. The results are in ``sndr_sweep.csv``.
      - ss_cold
      - ff_hot
    * - Peak SNDR, three tones
-     - 72.1 dB at -1.5 dBFS
-     - 70.9 dB at -2.25 dBFS
-     - 70.8 dB at -2.0 dBFS
+     - 72.2 dB at -2.0 dBFS
+     - 70.7 dB at -2.5 dBFS
+     - 70.4 dB at -7.0 dBFS
    * - Dynamic range
      - 75.8 dB
-     - 73.2 dB
-     - 77.0 dB
+     - 73.1 dB
+     - 77.2 dB
    * - Full scale in silicon
      - 1.592 uA
      - 1.295 uA
@@ -315,7 +315,13 @@ over the tones at each amplitude. The results are in ``sndr_sweep.csv``.
 The sweeps' peaks differ from the model bench's by a few tenths of a dB,
 because they average three tones over more amplitudes; both are the same
 model and parameters. The dynamic range is largest at ff_hot, where full scale
-is largest against the noise.
+is largest against the noise. At ff_hot the three-tone SNDR reads 69.8 to
+70.5 dB from -7 to -2.5 dBFS, so its peak at -7 dBFS is one point of a flat
+top.
+``make sndr-sweep``, ``make dr-sweep`` and ``make datasheet-figures`` ran in one
+``make`` call on commit f90147a, whose circuit is that of commit 7ea4a8e; the
+``-dirty`` in the source lines of the later two targets' files comes from the
+files that the first target had already rewritten.
 
 .. image:: dr_sweep.png
 
@@ -325,7 +331,7 @@ Output spectrum
 .. image:: spectrum_tt.png
 
 One record of the model at tt, -3 dBFS at 9.5 kHz, 2^16 clocks, Hann window
-(``make datasheet-figures`` on commit 062adf3). The noise rises at 40 dB a decade above the
+(``make datasheet-figures`` on commit f90147a; 70.9 dB in this one record). The noise rises at 40 dB a decade above the
 resonator's notch and the band edge.
 
 How SNDR is measured
@@ -351,7 +357,7 @@ Held inputs from -1.2 to +1.2 uA on the model at each corner with silicon
 resistor values and noise, 8192 clocks each, read with the charge-balance
 correction (``make datasheet-figures``, data in ``dc_transfer.csv``).
 
-.. list-table:: Untrimmed gain and offset on the model (make datasheet-figures on commit 062adf3)
+.. list-table:: Untrimmed gain and offset on the model (make datasheet-figures on commit f90147a)
    :header-rows: 1
 
    * - Corner
@@ -368,18 +374,19 @@ correction (``make datasheet-figures``, data in ``dc_transfer.csv``).
      - -1.2 nA
    * - ff_hot
      - 2.161 uA
-     - 0.9992
-     - -2.5 nA
+     - 0.9993
+     - -2.4 nA
 
 The gain is the slope of density against input from -1 to +1 uA, and the
-residual from that line stays within 0.014 % of full scale up to +-1 uA and
-within 0.023 % at +-1.2 uA.
+residual from that line stays within 0.016 % of full scale up to +-1 uA and
+within 0.022 % at +-1.2 uA (a line fitted here to ``dc_transfer.csv``).
 
 The offset comes from OTA1's systematic offset and DAC1's sink and source
 currents; it is untrimmed. Mismatch adds to it in silicon: the transistor
-mismatch samples read 0.41 to 0.45 % of full scale at +-0.5 of full scale
-(density_mismatch), which includes a 200-clock window's own error; an
-earlier CI run, on commit e0d1b40, read 0.39 to 1.26 % on the same circuit.
+mismatch samples read 0.40 to 0.45 % of full scale at +-0.5 of full scale
+(density_mismatch, CI run on commit 7ea4a8e), which includes a 200-clock
+window's own error; the CI run on commit e0d1b40, with R2 and DAC2 still of
+res_xhigh_po, read 0.39 to 1.26 %.
 
 Input noise
 -----------
@@ -389,7 +396,7 @@ Input noise
 The input-referred noise current of the extracted first integrator, from
 ngspice's ``.noise`` with linear stand-ins that add the 4kT/R of the
 res_xhigh_po arrays and resonator (ngspice's res_xhigh_po is noiseless;
-``make datasheet-figures`` on commit 062adf3). It is
+``make datasheet-figures`` on commit f90147a). It is
 an estimate: ngspice has no periodic noise analysis. The error budget's noise
 equation against the noise bench:
 
