@@ -36,8 +36,8 @@ rdac ndac dac 2k
 
 * Load with the second integrator's input resistors
 * Two res_high_po units of 50 kOhm per side run from each output to OTA2's
-* summing nodes, as in rudel_int2. OTA2 holds those nodes at vcm in band, and the
-* source here holds them at vcm at every frequency, so the resistors load
+* summing nodes, as in rudel_int2. OTA2 holds those nodes at vcm in band, and
+* the source here holds them at vcm at every frequency, so the resistors load
 * OTA1 fully at its unity-gain frequency too, the heavier case.
 xr2p_1 r2p op vss sky130_fd_pr__res_high_po_0p35 l=49.27
 xr2p_2 sump r2p vss sky130_fd_pr__res_high_po_0p35 l=49.27

@@ -64,10 +64,11 @@ cl_doutb doutb 0 5f
 set num_threads=1
 save i(vmeter_int1) i(vmeter1) i(vmeter2) i(vsupply) v(vdd) v(x1p) v(x1n) v(iin) v(idum)
 * A step of 0.5 ns at most: at 5 ns the run at tt reached res_xhigh_po's false
-* state, and at 1 ns the project's CI on commit cf31c8f met it at ss_cold
-* although a local run of the same netlist did not. A run that ends with a
-* supply absorbing power is in that state, and is repeated once on a 0.3 ns
-* step, as the mod bench repeats its runs.
+* state, and at 1 ns the project's CI on commit cf31c8f met it at ss_cold,
+* with an extraction whose capacitor order differed from the local runs'
+* (Design failures). A run that ends with a supply absorbing power is in that
+* state, and is repeated once on a 0.3 ns step, as the mod bench repeats its
+* runs.
 tran 10n 16u 0 0.5n uic
 let int1_first = 0
 let idd_first = 0

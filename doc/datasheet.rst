@@ -421,6 +421,8 @@ latch holds the last bit. The power-up case ramps vdd, vref and vcm from 0 V
 over 2 us with the electrode current of half of full scale already flowing, and
 counts from the clock at which vdd reaches 90 %. The project's own limits for
 these rows are 50 clocks after an overload or a stop and 100 after power-up.
+The figures below are from the circuit of commit e0d1b40; ``make recovery``
+was not run again after commit 7ea4a8e made R2 and DAC2 res_high_po.
 
 .. list-table:: Recovery, clocks (make recovery on commit e0d1b40)
    :header-rows: 1

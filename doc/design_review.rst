@@ -108,10 +108,11 @@ sim`` runs of the bench named while the fix was made.
        a clock through its own RC.
      - serious
      - DAC2 is a T-network of two 100 kOhm arms and a shunt to vcm of one
-       res_high_po_5p73 unit, 108.53 um long (6.22 kOhm at tt, measured by
-       ngspice), all res_high_po as R2, so its ratio to R2 tracks. Both were
-       res_xhigh_po until its kit model gave OTA2's summing nodes a false
-       state (Design failures, False state at OTA2's summing nodes). With
+       res_high_po_5p73 unit, 108.53 um long (6.22 kOhm at tt in a scratch
+       ngspice deck, not kept), all res_high_po as R2, so its ratio to R2
+       tracks. Both were res_xhigh_po until its kit model gave OTA2's
+       summing nodes a false state (Design failures, False state at OTA2's
+       summing nodes). With
        the kit's models a plain resistor delays less than the case
        estimates, but still takes a third to a half of the 7.8 ns
        excess-delay budget.

@@ -378,7 +378,8 @@ False state at OTA2's summing nodes
   and DAC2 are now res_high_po, whose kit model is linear: 49.27 um units of
   the 0.35 um resistor for the 50 kOhm units, and a 108.53 um unit of the
   5.73 um one for the shunt, sized to the values that ngspice gives the old
-  units at tt and 27 C (49.98 and 6.22 kOhm). ngspice applies res_high_po's
+  units at tt and 27 C (49.98 and 6.22 kOhm, read in a scratch deck that
+  was not kept). ngspice applies res_high_po's
   temperature coefficient (+0.514e-3 /K), so the model's silicon factor no
   longer touches R2 and DAC2, and the budget scales them by their own sheet
   and coefficient. After the change, on the schematic at tt: the five

@@ -128,9 +128,14 @@ def resistor_noise(r_ohm, temp_c):
 
 def xhigh_temperature_factor(temp_c):
     """Silicon res_xhigh_po body at temp_c against its value at 27 C."""
+    return _temperature_factor(temp_c, XHIGH_TC1, XHIGH_TC2, XHIGH_TNOM_C)
+
+
+def _temperature_factor(temp_c, tc1, tc2, tnom_c):
+    """A resistor body at temp_c against its value at 27 C, from its model card."""
     def body(temp):
-        delta = temp - XHIGH_TNOM_C
-        return 1 + XHIGH_TC1 * delta + XHIGH_TC2 * delta**2
+        delta = temp - tnom_c
+        return 1 + tc1 * delta + tc2 * delta**2
     return body(temp_c) / body(NOMINAL_TEMP_C)
 
 
@@ -144,10 +149,8 @@ def xhigh_resistance(nominal_ohm, corner, silicon=True):
 
 def high_po_resistance(nominal_ohm, corner):
     """res_high_po value at a corner, its temperature coefficient included."""
-    def body(temp):
-        delta = temp - HIGH_TNOM_C
-        return 1 + HIGH_TC1 * delta + HIGH_TC2 * delta**2
-    return nominal_ohm * corner.high_res_factor * body(corner.temp_c) / body(NOMINAL_TEMP_C)
+    return nominal_ohm * corner.high_res_factor * _temperature_factor(
+        corner.temp_c, HIGH_TC1, HIGH_TC2, HIGH_TNOM_C)
 
 
 def full_scale(rdac1_ohm, vref, vcm):

@@ -58,7 +58,7 @@ extraction with 1920 fF of wiring, and its layout fault caught.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| ota1_ugf (int1 bench, 10 uA bias from the bench) | at least 40 MHz | 59.2 MHz | 61.1 MHz | 54.6 MHz | extracted |
+| ota1_ugf (int1 bench, 10 uA bias from the bench) | at least 40 MHz | 59.1 MHz | 61.1 MHz | 54.6 MHz | extracted |
 
 The whole design (`signoff/rudel.toml`). In the rows marked extracted,
 rudel_int1 is simulated from its extraction and the other cells from their
