@@ -57,35 +57,39 @@ noise-compare:
 recovery: netlist layout extract
 	signoff run recovery/rudel_recovery.toml
 
-# Draw the first integrator in Magic
+# Draw the cells in Magic
+# Every layout/rudel_*.tcl but the shared helpers draws one leaf cell.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+DRAWN := $(basename $(notdir $(wildcard layout/rudel_*.tcl)))
 
 .PHONY: layout layout-plot extract
 
-layout: build/layout/rudel_int1.gds
+layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/rudel_int1.gds: layout/rudel_int1.tcl
-	@mkdir -p build/layout
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	@mkdir -p build/layout/$*
 	@rm -f $@
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
-	  ../../layout/rudel_int1.tcl </dev/null >magic.log 2>&1 \
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  ../../../layout/$*.tcl </dev/null >magic.log 2>&1 \
 	  || { tail -20 magic.log; exit 1; }
-	@test -s $@ || { tail -20 build/layout/magic.log; echo "error: Magic wrote no GDS"; exit 1; }
+	mv build/layout/$*/$*.gds $@
+	@test -s $@ || { tail -20 build/layout/$*/magic.log; echo "error: Magic wrote no GDS for $*"; exit 1; }
 
-# Extract it for the loop benches, with parallel fingers merged
+# Extract each cell for the loop benches, with parallel fingers merged
 # signoff's own extraction keeps every gate finger as a device, which nearly
 # doubles the time of a mod run. This netlist keeps every capacitor.
-extract: build/layout/rudel_int1.merged.spice
+extract: $(DRAWN:%=build/layout/%.merged.spice)
 
-build/layout/rudel_int1.merged.spice: build/layout/rudel_int1.gds layout/extract.tcl rudel/fingers.py build/xschem/rudel_int1.spice
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
-	  ../../layout/extract.tcl </dev/null >extract.log 2>&1 \
+build/layout/%.merged.spice: build/layout/%.gds layout/extract.tcl rudel/fingers.py build/xschem/%.spice
+	@mkdir -p build/layout/$*
+	cd build/layout/$* && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  ../../../layout/extract.tcl </dev/null >extract.log 2>&1 \
 	  || { tail -20 extract.log; exit 1; }
-	@grep -q "exttospice finished" build/layout/extract.log || { tail -20 build/layout/extract.log; echo "error: Magic did not finish the extraction"; exit 1; }
-	$(PYTHON) -m rudel.fingers build/layout/rudel_int1.fingers.spice build/xschem/rudel_int1.spice $@
+	@grep -q "exttospice finished" build/layout/$*/extract.log || { tail -20 build/layout/$*/extract.log; echo "error: Magic did not finish the extraction of $*"; exit 1; }
+	$(PYTHON) -m rudel.fingers build/layout/$*/$*.fingers.spice build/xschem/$*.spice $@
 
-# Plot the drawn layout from its GDS
+# Plot the drawn cells from their GDS
 layout-plot: layout
 	$(LAYOUT_PYTHON) layout/plot_layout.py build/layout/rudel_int1.gds doc/rudel_int1_layout.png \
 	  "make layout-plot, commit $$(git describe --always --dirty)"

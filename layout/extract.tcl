@@ -1,10 +1,12 @@
-# rudel_int1 extraction for simulation
+# Leaf cell extraction for simulation
 
 # Extract capacitance only, every coupling kept
+# The cell's name comes from CELL in the environment.
+set cell $env(CELL)
 crashbackups stop
 drc off
-gds read rudel_int1.gds
-load rudel_int1
+gds read ../$cell.gds
+load $cell
 select top cell
 expand
 extract do local
@@ -15,5 +17,5 @@ ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
-ext2spice -o rudel_int1.fingers.spice
+ext2spice -o $cell.fingers.spice
 quit -noprompt
