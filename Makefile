@@ -1,5 +1,7 @@
 # RUDEL build
 
+SHELL := /bin/bash
+
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
@@ -35,10 +37,17 @@ sim: netlist layout extract
 	  "signoff sim signoff/rudel.toml mod --corner tt, commit $$(git rev-parse --short HEAD)"
 
 # Unit tests, then the whole sign-off of each configuration
+# The configurations run side by side, each line of a run's output prefixed
+# with its name, and the target fails if any of them fails.
+CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
+.PHONY: $(CONFIGS:%=signoff-%)
+
 test: netlist layout extract model
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/rudel_int1.toml
-	signoff run signoff/rudel.toml
+	$(MAKE) --no-print-directory -j $(words $(CONFIGS)) $(CONFIGS:%=signoff-%)
+
+signoff-%:
+	set -o pipefail; signoff run signoff/$*.toml 2>&1 | sed -u 's/^/$*: /'
 
 # Run the block benches at the crossings of the specification's ranges, and
 # the whole modulator at +-1 uA at the slow corner

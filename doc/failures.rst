@@ -173,6 +173,29 @@ Coarse time step flipped comparator decisions
   a loop at its stability edge, with x2 at 0.91 V and runs of 13 equal bits.
   The transient now takes 0.2 ns steps at most.
 
+Mod run over its CPU budget
+  With the 0.2 ns cap the transient took 253,000 points for 500 clocks, and
+  one ``mod`` run cost 9.8, 9.5 and 9.6 CPU-minutes at tt, ss_cold and
+  ff_hot (``signoff sim ... mod --corner C --samples 0`` on commit db5b64e).
+  Four step schemes were tried on copies of those decks, run by ngspice
+  directly without the compatibility mode that ``signoff`` sets, and each
+  run's decisions were checked against the sign of x2 at its clock edge. A 5 ns cap with breakpoints from 0.9 to 2.1 ns after each rising
+  edge took 2.0 CPU-minutes but still flipped 27 of 500 decisions at ff_hot,
+  for inputs up to 0.18 V, with x2 at 739 mV: the StrongARM regenerates 0.3 to
+  0.5 ns into the clock's rise, inside one 0.23 ns step. Breakpoints every
+  0.1 ns from 0.1 to 0.9 ns flipped none (2.3 to 2.4 CPU-minutes). Breakpoints
+  from 0.1 to 0.4 ns alone let the late regeneration of small inputs at
+  ss_cold take coarse steps (20 decisions against the sign of x2, up to
+  5 mV). The bench now places breakpoints every 0.1 ns from 0.1 to 0.5 ns and
+  every 0.2 ns up to 1.1 ns after each rising edge, and caps the step at 5 ns
+  elsewhere: 43,000 points, 2.3, 2.3 and 2.2 CPU-minutes at tt, ss_cold and
+  ff_hot. Every figure of the three nominal runs equals the 0.2 ns runs'
+  within the spread of the five mismatch samples (density errors 0.34/0.51,
+  0.41/0.49 and 0.44/0.41 % against 0.35/0.55, 0.41/0.49 and 0.47/0.44 %,
+  x2's peak 120, 99 and 218 mV against 142, 99 and 222 mV, power equal to
+  four digits), and none of the fifteen mismatch samples, five at each
+  corner, left the physical range (``signoff sim`` on the bench change).
+
 Latch at its symmetric point in the DC measurement
   The operating point that measures RDAC1 left the output latch at its
   symmetric point (dout and doutb both near 0.78 V at ff_hot), so DAC1 had too
