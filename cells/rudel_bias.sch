@@ -15,13 +15,13 @@ T {K=4 device 3 of 4, repeated unit} 970 330 0 0 0.2 0.2 {}
 T {K=4 device 4 of 4, repeated unit} 1770 330 0 0 0.2 0.2 {}
 T {mirror, as M1} 2570 330 0 0 0.2 0.2 {}
 T {cascode, as M2} 170 550 0 0 0.2 0.2 {}
-T {sets Iref = 10 uA, gm(M3) = 1/R} 970 550 0 0 0.2 0.2 {}
-T {30k: vcp 0.3 V below vbp leaves the mirrors 0.3 V of Vsd} 1770 550 0 0 0.2 0.2 {}
 T {Output mirrors} 40 700 0 0 0.5 0.5 {}
 T {ib1 source, as M1} 170 770 0 0 0.2 0.2 {}
 T {ib1 cascode, as M2} 970 770 0 0 0.2 0.2 {}
 T {ib2 source, as M1} 1770 770 0 0 0.2 0.2 {}
 T {ib2 cascode, as M2} 2570 770 0 0 0.2 0.2 {}
+T {ib3 source for the counter-electrode driver, as M1} 3370 770 0 0 0.2 0.2 {}
+T {ib3 cascode, as M2} 4170 770 0 0 0.2 0.2 {}
 T {Start-up} 40 920 0 0 0.5 0.5 {}
 T {weak pull-up, 4 x L=15 in series keeps it near 0.3 uA} 170 990 0 0 0.2 0.2 {}
 T {weak pull-up, 2 of 4} 970 990 0 0 0.2 0.2 {}
@@ -29,10 +29,20 @@ T {weak pull-up, 3 of 4} 1770 990 0 0 0.2 0.2 {}
 T {weak pull-up, 4 of 4} 2570 990 0 0 0.2 0.2 {}
 T {releases kick once vbn is up, far stronger than the pull-up} 170 1210 0 0 0.2 0.2 {}
 T {pulls vbp low from the zero-current state} 970 1210 0 0 0.2 0.2 {}
-T {Wire loads} 40 1360 0 0 0.5 0.5 {}
-T {route to int1, about 250 um} 170 1430 0 0 0.2 0.2 {}
-T {route to int2, about 250 um} 970 1430 0 0 0.2 0.2 {}
-T {mirror gate line} 1770 1430 0 0 0.2 0.2 {}
+T {Resistor array, units of L = 5.09 in one row with end dummies} 40 1360 0 0 0.5 0.5 {}
+T {R1, 3 units, 8.8k: Iref = 10 uA with gm(M3) = 1/R} 170 1430 0 0 0.2 0.2 {}
+T {R1 unit 2 of 3} 970 1430 0 0 0.2 0.2 {}
+T {R1 unit 3 of 3} 1770 1430 0 0 0.2 0.2 {}
+T {R2, 10 units, 29k: vcp 0.3 V below vbp leaves the mirrors 0.3 V of Vsd} 2570 1430 0 0 0.2 0.2 {}
+T {R2 unit 2 of 10} 170 1650 0 0 0.2 0.2 {}
+T {R2 unit 3 of 10} 970 1650 0 0 0.2 0.2 {}
+T {R2 unit 4 of 10} 1770 1650 0 0 0.2 0.2 {}
+T {R2 unit 5 of 10} 2570 1650 0 0 0.2 0.2 {}
+T {R2 unit 6 of 10} 170 1870 0 0 0.2 0.2 {}
+T {R2 unit 7 of 10} 970 1870 0 0 0.2 0.2 {}
+T {R2 unit 8 of 10} 1770 1870 0 0 0.2 0.2 {}
+T {R2 unit 9 of 10} 2570 1870 0 0 0.2 0.2 {}
+T {R2 unit 10 of 10} 170 2090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 150 0 0 {name=M1 L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 180 0 0 {name=l1 sig_type=std_logic lab=c1}
 C {devices/lab_pin.sym} 80 150 0 1 {name=l2 sig_type=std_logic lab=vbp}
@@ -78,14 +88,6 @@ C {devices/lab_pin.sym} 120 620 0 0 {name=l33 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 80 590 0 1 {name=l34 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 120 560 0 0 {name=l35 sig_type=std_logic lab=c2}
 C {devices/lab_pin.sym} 120 590 0 0 {name=l36 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/res_high_po_0p69.sym} 900 590 0 0 {name=R1 L=17.5 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 900 560 0 0 {name=l37 sig_type=std_logic lab=ns}
-C {devices/lab_pin.sym} 900 620 0 0 {name=l38 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 880 590 0 1 {name=l39 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1700 590 0 0 {name=R2 L=60 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1700 560 0 0 {name=l40 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 1700 620 0 0 {name=l41 sig_type=std_logic lab=vcp}
-C {devices/lab_pin.sym} 1680 590 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 810 0 0 {name=M10 L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 840 0 0 {name=l43 sig_type=std_logic lab=c3}
 C {devices/lab_pin.sym} 80 810 0 1 {name=l44 sig_type=std_logic lab=vbp}
@@ -106,6 +108,16 @@ C {devices/lab_pin.sym} 2520 840 0 0 {name=l55 sig_type=std_logic lab=ib2}
 C {devices/lab_pin.sym} 2480 810 0 1 {name=l56 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 2520 780 0 0 {name=l57 sig_type=std_logic lab=c4}
 C {devices/lab_pin.sym} 2520 810 0 0 {name=l58 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 810 0 0 {name=M20 L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3320 840 0 0 {name=l93 sig_type=std_logic lab=c5}
+C {devices/lab_pin.sym} 3280 810 0 1 {name=l94 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 3320 780 0 0 {name=l95 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3320 810 0 0 {name=l96 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4100 810 0 0 {name=M21 L=1 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 4120 840 0 0 {name=l97 sig_type=std_logic lab=ib3}
+C {devices/lab_pin.sym} 4080 810 0 1 {name=l98 sig_type=std_logic lab=vcp}
+C {devices/lab_pin.sym} 4120 780 0 0 {name=l99 sig_type=std_logic lab=c5}
+C {devices/lab_pin.sym} 4120 810 0 0 {name=l100 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1030 0 0 {name=M14 L=15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 1060 0 0 {name=l59 sig_type=std_logic lab=k1}
 C {devices/lab_pin.sym} 80 1030 0 1 {name=l60 sig_type=std_logic lab=vss}
@@ -136,16 +148,60 @@ C {devices/lab_pin.sym} 920 1220 0 0 {name=l79 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 880 1250 0 1 {name=l80 sig_type=std_logic lab=kick}
 C {devices/lab_pin.sym} 920 1280 0 0 {name=l81 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 1250 0 0 {name=l82 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 100 1470 0 0 {name=C_wib1 m=1 value=50f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 100 1440 0 0 {name=l83 sig_type=std_logic lab=ib1}
-C {devices/lab_pin.sym} 100 1500 0 0 {name=l84 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 900 1470 0 0 {name=C_wib2 m=1 value=50f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 900 1440 0 0 {name=l85 sig_type=std_logic lab=ib2}
-C {devices/lab_pin.sym} 900 1500 0 0 {name=l86 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1700 1470 0 0 {name=C_wvbp m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1700 1440 0 0 {name=l87 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 1700 1500 0 0 {name=l88 sig_type=std_logic lab=vdd}
-C {devices/opin.sym} 100 1690 0 0 {name=p89 lab=ib1}
-C {devices/opin.sym} 900 1690 0 0 {name=p90 lab=ib2}
-C {devices/iopin.sym} 1700 1690 0 0 {name=p91 lab=vdd}
-C {devices/iopin.sym} 2500 1690 0 0 {name=p92 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 100 1470 0 0 {name=R1A L=5.09 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 100 1440 0 0 {name=l200 sig_type=std_logic lab=ns}
+C {devices/lab_pin.sym} 100 1500 0 0 {name=l201 sig_type=std_logic lab=r1_1}
+C {devices/lab_pin.sym} 80 1470 0 1 {name=l202 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 900 1470 0 0 {name=R1B L=5.09 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 1440 0 0 {name=l203 sig_type=std_logic lab=r1_1}
+C {devices/lab_pin.sym} 900 1500 0 0 {name=l204 sig_type=std_logic lab=r1_2}
+C {devices/lab_pin.sym} 880 1470 0 1 {name=l205 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1700 1470 0 0 {name=R1C L=5.09 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1700 1440 0 0 {name=l206 sig_type=std_logic lab=r1_2}
+C {devices/lab_pin.sym} 1700 1500 0 0 {name=l207 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1680 1470 0 1 {name=l208 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2500 1470 0 0 {name=R2A L=5.09 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2500 1440 0 0 {name=l209 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 2500 1500 0 0 {name=l210 sig_type=std_logic lab=r2_1}
+C {devices/lab_pin.sym} 2480 1470 0 1 {name=l211 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 100 1690 0 0 {name=R2B L=5.09 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 100 1660 0 0 {name=l212 sig_type=std_logic lab=r2_1}
+C {devices/lab_pin.sym} 100 1720 0 0 {name=l213 sig_type=std_logic lab=r2_2}
+C {devices/lab_pin.sym} 80 1690 0 1 {name=l214 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 900 1690 0 0 {name=R2C L=5.09 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 1660 0 0 {name=l215 sig_type=std_logic lab=r2_2}
+C {devices/lab_pin.sym} 900 1720 0 0 {name=l216 sig_type=std_logic lab=r2_3}
+C {devices/lab_pin.sym} 880 1690 0 1 {name=l217 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1700 1690 0 0 {name=R2D L=5.09 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1700 1660 0 0 {name=l218 sig_type=std_logic lab=r2_3}
+C {devices/lab_pin.sym} 1700 1720 0 0 {name=l219 sig_type=std_logic lab=r2_4}
+C {devices/lab_pin.sym} 1680 1690 0 1 {name=l220 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2500 1690 0 0 {name=R2E L=5.09 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2500 1660 0 0 {name=l221 sig_type=std_logic lab=r2_4}
+C {devices/lab_pin.sym} 2500 1720 0 0 {name=l222 sig_type=std_logic lab=r2_5}
+C {devices/lab_pin.sym} 2480 1690 0 1 {name=l223 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 100 1910 0 0 {name=R2F L=5.09 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 100 1880 0 0 {name=l224 sig_type=std_logic lab=r2_5}
+C {devices/lab_pin.sym} 100 1940 0 0 {name=l225 sig_type=std_logic lab=r2_6}
+C {devices/lab_pin.sym} 80 1910 0 1 {name=l226 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 900 1910 0 0 {name=R2G L=5.09 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 1880 0 0 {name=l227 sig_type=std_logic lab=r2_6}
+C {devices/lab_pin.sym} 900 1940 0 0 {name=l228 sig_type=std_logic lab=r2_7}
+C {devices/lab_pin.sym} 880 1910 0 1 {name=l229 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1700 1910 0 0 {name=R2H L=5.09 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1700 1880 0 0 {name=l230 sig_type=std_logic lab=r2_7}
+C {devices/lab_pin.sym} 1700 1940 0 0 {name=l231 sig_type=std_logic lab=r2_8}
+C {devices/lab_pin.sym} 1680 1910 0 1 {name=l232 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2500 1910 0 0 {name=R2I L=5.09 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2500 1880 0 0 {name=l233 sig_type=std_logic lab=r2_8}
+C {devices/lab_pin.sym} 2500 1940 0 0 {name=l234 sig_type=std_logic lab=r2_9}
+C {devices/lab_pin.sym} 2480 1910 0 1 {name=l235 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 100 2130 0 0 {name=R2J L=5.09 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 100 2100 0 0 {name=l236 sig_type=std_logic lab=r2_9}
+C {devices/lab_pin.sym} 100 2160 0 0 {name=l237 sig_type=std_logic lab=vcp}
+C {devices/lab_pin.sym} 80 2130 0 1 {name=l238 sig_type=std_logic lab=vss}
+C {devices/opin.sym} 100 2390 0 0 {name=p89 lab=ib1}
+C {devices/opin.sym} 900 2390 0 0 {name=p90 lab=ib2}
+C {devices/opin.sym} 1700 2390 0 0 {name=p101 lab=ib3}
+C {devices/iopin.sym} 2500 2390 0 0 {name=p91 lab=vdd}
+C {devices/iopin.sym} 3300 2390 0 0 {name=p92 lab=vss}
