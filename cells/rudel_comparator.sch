@@ -600,26 +600,148 @@ C {devices/lab_pin.sym} 3580 820 0 0 {name=l149 lab=reset}
 C {devices/lab_pin.sym} 3620 850 0 1 {name=l150 lab=vss}
 C {devices/lab_pin.sym} 3620 820 0 1 {name=l151 lab=vss}
 T {MRES3N: matches MSET3N} 3660 800 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2400 700 0 0 {name=C_wq
-m=1
-value=5f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 2400 670 0 1 {name=l109 lab=q}
-C {devices/lab_pin.sym} 2400 730 0 1 {name=l110 lab=vss}
-T {C_wq: route from the latch to the DAC driver and dout} 2440 680 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2400 900 0 0 {name=C_wqb
-m=1
-value=5f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 2400 870 0 1 {name=l111 lab=qb}
-C {devices/lab_pin.sym} 2400 930 0 1 {name=l112 lab=vss}
-T {C_wqb: route from the latch to the DAC driver and doutb} 2440 880 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -800 0 0 {name=p113 lab=inp}
 C {devices/ipin.sym} -400 -760 0 0 {name=p114 lab=inn}
 C {devices/ipin.sym} -400 -720 0 0 {name=p115 lab=clk}
 C {devices/opin.sym} -400 -680 0 0 {name=p116 lab=q}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 1000 0 0 {name=MBUF1P
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4220 970 0 1 {name=l160 lab=vdd}
+C {devices/lab_pin.sym} 4180 1000 0 0 {name=l161 lab=q}
+C {devices/lab_pin.sym} 4220 1030 0 1 {name=l162 lab=dout_n}
+C {devices/lab_pin.sym} 4220 1000 0 1 {name=l163 lab=vdd}
+T {MBUF1P: first buffer stage, the set inverter's size, so q carries under 3 fF whatever dout drives} 4260 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 1120 0 0 {name=MBUF1N
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4220 1090 0 1 {name=l164 lab=dout_n}
+C {devices/lab_pin.sym} 4180 1120 0 0 {name=l165 lab=q}
+C {devices/lab_pin.sym} 4220 1150 0 1 {name=l166 lab=vss}
+C {devices/lab_pin.sym} 4220 1120 0 1 {name=l167 lab=vss}
+T {MBUF1N: minimum pull-down} 4260 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 1000 0 0 {name=MBUF2P
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4820 970 0 1 {name=l168 lab=vdd}
+C {devices/lab_pin.sym} 4780 1000 0 0 {name=l169 lab=dout_n}
+C {devices/lab_pin.sym} 4820 1030 0 1 {name=l170 lab=dout}
+C {devices/lab_pin.sym} 4820 1000 0 1 {name=l171 lab=vdd}
+T {MBUF2P: drives the decimator's route and input with the macro's own route, about 100 fF, rising in under 0.5 ns at ss and 0 C} 4860 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 1120 0 0 {name=MBUF2N
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4820 1090 0 1 {name=l172 lab=dout}
+C {devices/lab_pin.sym} 4780 1120 0 0 {name=l173 lab=dout_n}
+C {devices/lab_pin.sym} 4820 1150 0 1 {name=l174 lab=vss}
+C {devices/lab_pin.sym} 4820 1120 0 1 {name=l175 lab=vss}
+T {MBUF2N: half of MBUF2P, falling in under 0.3 ns at ss and 0 C} 4860 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5400 1000 0 0 {name=MBUFB1P
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5420 970 0 1 {name=l176 lab=vdd}
+C {devices/lab_pin.sym} 5380 1000 0 0 {name=l177 lab=qb}
+C {devices/lab_pin.sym} 5420 1030 0 1 {name=l178 lab=doutb_n}
+C {devices/lab_pin.sym} 5420 1000 0 1 {name=l179 lab=vdd}
+T {MBUFB1P: matches MBUF1P, so qb carries the same load as q} 5460 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5400 1120 0 0 {name=MBUFB1N
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5420 1090 0 1 {name=l180 lab=doutb_n}
+C {devices/lab_pin.sym} 5380 1120 0 0 {name=l181 lab=qb}
+C {devices/lab_pin.sym} 5420 1150 0 1 {name=l182 lab=vss}
+C {devices/lab_pin.sym} 5420 1120 0 1 {name=l183 lab=vss}
+T {MBUFB1N: matches MBUF1N} 5460 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6000 1000 0 0 {name=MBUFB2P
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 6020 970 0 1 {name=l184 lab=vdd}
+C {devices/lab_pin.sym} 5980 1000 0 0 {name=l185 lab=doutb_n}
+C {devices/lab_pin.sym} 6020 1030 0 1 {name=l186 lab=doutb}
+C {devices/lab_pin.sym} 6020 1000 0 1 {name=l187 lab=vdd}
+T {MBUFB2P: matches MBUF2P} 6060 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6000 1120 0 0 {name=MBUFB2N
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 6020 1090 0 1 {name=l188 lab=doutb}
+C {devices/lab_pin.sym} 5980 1120 0 0 {name=l189 lab=doutb_n}
+C {devices/lab_pin.sym} 6020 1150 0 1 {name=l190 lab=vss}
+C {devices/lab_pin.sym} 6020 1120 0 1 {name=l191 lab=vss}
+T {MBUFB2N: matches MBUF2N} 6060 1100 0 0 0.2 0.2 {}
 C {devices/opin.sym} -400 -640 0 0 {name=p117 lab=qb}
-C {devices/iopin.sym} -400 -600 0 0 {name=p118 lab=vdd}
-C {devices/iopin.sym} -400 -560 0 0 {name=p119 lab=vss}
+C {devices/opin.sym} -400 -600 0 0 {name=p120 lab=dout}
+C {devices/opin.sym} -400 -560 0 0 {name=p121 lab=doutb}
+C {devices/iopin.sym} -400 -520 0 0 {name=p118 lab=vdd}
+C {devices/iopin.sym} -400 -480 0 0 {name=p119 lab=vss}

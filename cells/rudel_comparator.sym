@@ -24,6 +24,12 @@ T {q} 75 -6 0 1 0.2 0.2 {}
 L 4 100 20 80 20 {}
 B 5 97.5 17.5 102.5 22.5 {name=qb dir=out}
 T {qb} 75 14 0 1 0.2 0.2 {}
+L 4 100 40 80 40 {}
+B 5 97.5 37.5 102.5 42.5 {name=dout dir=out}
+T {dout} 75 34 0 1 0.2 0.2 {}
+L 4 100 60 80 60 {}
+B 5 97.5 57.5 102.5 62.5 {name=doutb dir=out}
+T {doutb} 75 54 0 1 0.2 0.2 {}
 L 4 -100 60 -80 60 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=vdd dir=inout}
 T {vdd} -75 54 0 0 0.2 0.2 {}

@@ -73,22 +73,6 @@ C {devices/lab_pin.sym} 1180 160 0 0 {name=l14 lab=qb}
 C {devices/lab_pin.sym} 1220 190 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 1220 160 0 1 {name=l16 lab=vss}
 T {MDACBN: matches MDACN} 1260 140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 400 0 0 {name=C_wdac
-m=1
-value=20f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 0 370 0 1 {name=l17 lab=dac}
-C {devices/lab_pin.sym} 0 430 0 1 {name=l18 lab=vss}
-T {C_wdac: route to the DAC1 array and one DAC2 arm} 40 380 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 400 0 0 {name=C_wdacb
-m=1
-value=20f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 1200 370 0 1 {name=l19 lab=dacb}
-C {devices/lab_pin.sym} 1200 430 0 1 {name=l20 lab=vss}
-T {C_wdacb: route to the other DAC2 arm} 1240 380 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p21 lab=q}
 C {devices/ipin.sym} -400 40 0 0 {name=p22 lab=qb}
 C {devices/opin.sym} -400 80 0 0 {name=p23 lab=dac}
