@@ -40,8 +40,7 @@ def shortened_mod_deck():
     changes = [
         (".include ../spice/rudel_modulator.spice\n", ".include rudel_modulator.spice\n"),
         (f".param nlevel={MOD_LEVEL_CLOCKS}\n", f".param nlevel={LEVEL_CLOCKS}\n"),
-        (f"tran 1n {old_end} 0 5n\n", f"tran 1n {end} 0 5n\n"),
-        (f"tran 1n {old_end} 0 4n\n", f"tran 1n {end} 0 4n\n"),
+        (f"tran 1n {old_end} 0 $cap\n", f"tran 1n {end} 0 $cap\n"),
         (window(MOD_SETTLE, MOD_LEVEL_CLOCKS), window(SETTLE, LEVEL_CLOCKS)),
         (window(MOD_LEVEL_CLOCKS + MOD_SETTLE, 2 * MOD_LEVEL_CLOCKS),
          window(LEVEL_CLOCKS + SETTLE, 2 * LEVEL_CLOCKS)),

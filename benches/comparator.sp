@@ -50,12 +50,21 @@ rsrcn srcn inn 2k
 cinp inp 0 0.5p
 cinn inn 0 0.5p
 
-xcmp inp inn clk q qb vdd vss rudel_comparator
+xcmp inp inn clk q qb dout doutb vdd vss rudel_comparator
 xdrv q qb dac dacb vref vss rudel_dac_driver
 
-* dout and doutb gate loads
-cdout q 0 5f
-cdoutb qb 0 5f
+* routes as estimated at the top level
+cw_q q vss 5f
+cw_qb qb vss 5f
+cw_dac dac vss 20f
+cw_dacb dacb vss 20f
+cw_dout dout vss 10f
+cw_doutb doutb vss 10f
+
+* decimator route and input on each output
+.include decimator_input.inc
+xdecimator dout vdd vss decimator_input
+xdecimatorb doutb vdd vss decimator_input
 
 * DAC1 array, 5 x 75 kOhm. vcm stands in for the integrators' virtual grounds.
 xd1a dac d1a vss sky130_fd_pr__res_xhigh_po_0p35 L=12.9
@@ -81,8 +90,11 @@ ihigh dhigh 0 10u
 ihighb 0 dhighb 10u
 
 * defined start: latch reset, driver outputs at their reset levels
+* tail starts at vdd, where every decision leaves it. From its DC level the
+* first decision of the drawn cell, whose tail carries 16 fF of wiring, ran
+* 40 ps late at ss_cold and skewed dac against dacb by as much.
 .ic v(q)=0 v(qb)={vdd} v(dac)={vref} v(dacb)=0
-+ v(xcmp.outp)=0 v(xcmp.outn)=0 v(xcmp.da)=0 v(xcmp.db)=0
++ v(xcmp.outp)=0 v(xcmp.outn)=0 v(xcmp.da)=0 v(xcmp.db)=0 v(xcmp.tail)={vdd}
 .nodeset v(d1a)={vcm} v(d1b)={vcm} v(d1c)={vcm} v(d1d)={vcm} v(t2p)={vcm} v(t2n)={vcm}
 
 .control

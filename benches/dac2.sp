@@ -5,8 +5,10 @@ DAC2 current delay into the second integrator's summing node
 vdd vdd 0 {vdd}
 vss vss 0 0
 vcm vcm 0 {vcm}
-xbias ib1 ib2 vdd vss rudel_bias
+xbias ib1 ib2 ib3 vdd vss rudel_bias
 xload1 ib1 ib1 vss vss sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0
+* Stand-in for the counter-electrode driver on ib3, two 4/1 units as int2's ib2 diode
+xload3 ib3 ib3 vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
 
 * dac steps from 0 to vref through the driver's on-resistance, dacb held at vcm
 vstep nstep 0 pwl(0 0 10n 0 10.1n {vref})

@@ -7,8 +7,10 @@ vreference vcm_source 0 {vcm}
 rreference vcm_source vcm 100
 
 * Bias, with an input diode standing in for int1 on ib1
-xbias ib1 ib2 vdd vss rudel_bias
+xbias ib1 ib2 ib3 vdd vss rudel_bias
 xload1 ib1 ib1 vss vss sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0
+* Stand-in for the counter-electrode driver on ib3, two 4/1 units as int2's ib2 diode
+xload3 ib3 ib3 vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
 
 * x1 from vcm through the closed-loop output resistance of OTA1
 rxp vcm xp 1k
@@ -21,7 +23,7 @@ rdacb vcm dacb 2k
 * Comparator with the clock idle (reset phase)
 vclock clock_source 0 0
 rclock clock_source clk 200
-xcomparator op on clk q qb vdd vss rudel_comparator
+xcomparator op on clk q qb dout doutb vdd vss rudel_comparator
 .nodeset v(q)={vdd} v(qb)=0
 
 * Bench-only DC path, open above 0.2 mHz

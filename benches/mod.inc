@@ -12,6 +12,7 @@
 .param ilev=0
 .csparam ilevel_fixed={ilevel}
 .csparam vcm_nominal={vcm}
+.csparam vdd_nominal={vdd}
 .param rforce=1
 
 .include mod_supplies.inc
@@ -20,18 +21,7 @@
 vclk clks 0 pulse(0 {vdd} {tclk/2} 0.5n 0.5n {tclk/2-0.5n} {tclk})
 rclk clks clk 200
 
-* time-step markers for the comparator's decision
-* Each breakpoint cuts the next step to a tenth of the spacing, so these hold
-* the step to 0.04 ns or less from 0.1 to 0.5 ns after each rising clock edge,
-* while the StrongARM regenerates, and to 0.08 ns or less up to 1.1 ns, while
-* the latch and the DAC switch. A trapezoidal step longer than about twice the
-* regeneration time constant reverses the latch's growth, and 1 ns steps there
-* settled it the wrong way at ff_hot for inputs up to 0.2 V. The markers drive
-* nothing of the modulator.
-vstep_decide nstep_decide 0 pulse(0 1 {tclk/2+0.1n} 0.1n 0.1n 0.1n {tclk})
-rstep_decide nstep_decide 0 1k
-vstep_latch nstep_latch 0 pulse(0 1 {tclk/2+0.5n} 0.2n 0.2n 0.2n {tclk})
-rstep_latch nstep_latch 0 1k
+.include step_markers.inc
 
 * electrode: faradaic current across the double layer, Rs to the solution
 ifar ndl iin pwl(0 {-ilev} {(nlevel+0.5)*tclk} {-ilev} {(nlevel+0.5)*tclk+1n} {ilev})
@@ -68,16 +58,32 @@ reset
 
 * convert from the defined state, 250 clocks a level from the first rising edge
 save v(vdd) v(vref) v(vcm) v(clk) v(dout) i(vrs) i(vdd) i(vref) i(vcm) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+save v(iin) v(idum) v(xdut.dac) v(xdut.dacb)
 * Away from the markers the truncation error sets the step, up to 5 ns.
-* A Newton iterate can carry a res_xhigh_po unit past the voltage at which the
-* kit's body expression turns negative, and the run then stays in that false
-* state, which pulls vcm away from its buffer. Such a run is repeated once with
-* a 4 ns cap, which takes another sequence of steps.
-tran 1n 48.9u 0 5n
-let vcm_drift = vecmax(abs(v(vcm) - vcm_nominal))
-if vcm_drift gt 0.1
-  echo "mod: the run left the physical range, repeating it with a 4 ns step cap"
-  tran 1n 48.9u 0 4n
+* A Newton iterate can still carry a res_xhigh_po unit past the voltage at
+* which the kit's body expression turns negative, and the run then stays in
+* that false state, with the array's nodes at hundreds of volts. Each loop node
+* and vcm are checked against the rails, and a run that left them is repeated
+* once with a 4 ns cap, which takes another sequence of steps.
+foreach cap 5n 4n
+  tran 1n 48.9u 0 $cap
+  let outside = 0
+  foreach node iin idum xdut.dac xdut.dacb xdut.x1p xdut.x1n xdut.x2p xdut.x2n
+    if vecmin(v($node)) lt -0.5 or vecmax(v($node)) gt vdd_nominal + 0.5
+      let outside = 1
+    end
+  end
+  if vecmax(abs(v(vcm) - vcm_nominal)) gt 0.1
+    let outside = 1
+  end
+  if outside = 0
+    break
+  end
+  echo "mod: the run with steps up to $cap left the physical range"
+end
+if outside ne 0
+  echo "error: the run left the physical range on both step caps"
+  quit 1
 end
 
 * power drawn from every supply

@@ -16,9 +16,9 @@ rhold_x1p xdut.x1p nhold {rforce}
 rhold_x1n xdut.x1n nhold {rforce}
 rhold_x2p xdut.x2p nhold {rforce}
 rhold_x2n xdut.x2n nhold {rforce}
-rset_q dout nset_q {rforce}
+rset_q xdut.q nset_q {rforce}
 vset_q nset_q 0 {vdd}
-rset_qb doutb nset_qb {rforce}
+rset_qb xdut.qb nset_qb {rforce}
 vset_qb nset_qb 0 0
 
 * matched dummy cell
@@ -27,11 +27,14 @@ rct_d idum ndd 1meg
 rs_d ndd nsol 10k
 cin_d idum 0 5p
 
-xdut iin idum clk vcm vref dout doutb vdd vss rudel_modulator
+xdut iin idum clk vcm vref dout doutb ib3 vdd vss rudel_modulator
+* Stand-in for the counter-electrode driver on ib3, two 4/1 units as int2's ib2 diode
+xload3 ib3 ib3 vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
 
-* output load, one gate each
-cl_dout dout 0 5f
-cl_doutb doutb 0 5f
+* decimator route and input on each output
+.include decimator_input.inc
+xdecimator dout vdd vss decimator_input
+xdecimatorb doutb vdd vss decimator_input
 
 * seed the resistor arrays near vcm, away from res_xhigh_po's false operating points
 .nodeset v(xdut.xint1.d1)={vcm} v(xdut.xint1.d2)={vcm} v(xdut.xint1.d3)={vcm}
@@ -51,5 +54,5 @@ cl_doutb doutb 0 5f
 
 * defined start: inputs and integrators at vcm, latch set
 .ic v(iin)={vcm} v(idum)={vcm} v(xdut.x1p)={vcm} v(xdut.x1n)={vcm}
-+ v(xdut.x2p)={vcm} v(xdut.x2n)={vcm} v(dout)={vdd} v(doutb)=0
++ v(xdut.x2p)={vcm} v(xdut.x2n)={vcm} v(xdut.q)={vdd} v(xdut.qb)=0
 + v(xdut.dac)=0 v(xdut.dacb)={vref} v(ndl)={vcm} v(ndd)={vcm}

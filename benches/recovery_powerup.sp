@@ -39,9 +39,13 @@ rct_d idum ndd 1meg
 rs_d ndd nsol 10k
 cin_d idum 0 5p
 
-xdut iin idum clk vcm vref dout doutb vdd vss rudel_modulator
-cl_dout dout 0 5f
-cl_doutb doutb 0 5f
+xdut iin idum clk vcm vref dout doutb ib3 vdd vss rudel_modulator
+* Stand-in for the counter-electrode driver on ib3, two 4/1 units as int2's ib2 diode
+xload3 ib3 ib3 vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
+* decimator route and input on each output
+.include decimator_input.inc
+xdecimator dout vdd vss decimator_input
+xdecimatorb doutb vdd vss decimator_input
 
 .control
 set num_threads=1

@@ -133,6 +133,58 @@ Two LVS opens
   The pb riser stopped below the third mirror row's gate line, and a reference
   drain bar ended short of its second strip. Both were extended.
 
+Layout of the comparator, the DAC driver and the bias
+----------------------------------------------------
+
+Figures in this section are from ``signoff run`` of each cell's configuration
+and from ``signoff sim`` of the ``comparator`` bench with the drawn cells, while
+the layout scripts were written.
+
+Comparator offset from unequal wiring
+  The StrongARM's offset moves 0.1 to 0.16 mV for every 0.001 fF of
+  imbalance between outp and outn. In the first floor plan outn ran beside q
+  and took 1.5 fF that outp did not (more than 10 mV of offset); the clock
+  inverters on either side of the core kicked outp and outn unequally (13 mV
+  at ff_hot); the pair's A drains faced the dummies, so da took 0.33 fF more
+  from tail than db; and outp's cross wire ran one channel level further from
+  the NMOS row than outn's (2.0 mV at tt, 2.9 mV at ff_hot). The halves are
+  now exact mirror images with the cross-coupled pair, the reset switches and
+  the tail switch on the axis, the clock inverters at the cell's ends, each A
+  drain facing a B drain, and outp's wire extended by 0.24 um beyond its via
+  pad: the drawn comparator reads -0.04, +0.04 and +0.12 mV at tt, ss_cold
+  and ff_hot.
+
+DAC skew from long set and reset tracks
+  The set and reset tracks first carried about 7 fF each, which raised the
+  drawn dac skew to 43 ps at ss_cold. Each pull-down now sits under the
+  opposite pull-up, so the long wires are on q and qb, which the DAC driver's
+  gates load anyway: 31.6 ps.
+
+Offset of the comparator in the merged extraction
+  With the netlist of ``make extract`` the drawn comparator read -11.2, -0.5
+  and -20 mV of offset, and the ``comparator`` bench failed its decisions.
+  Magic's ext2spice assigns shared diffusion to one of the fingers, so the
+  merged junction areas of the pair's two drains differ (2.44 against
+  1.57 um2), and rounding every capacitor to 0.01 fF alone moves the offset
+  by about 0.5 mV. The comparator and the DAC driver are simulated from
+  signoff's own extraction, finger by finger, which reads the offsets above.
+
+Generator contacts on short multi-finger gates
+  For nf above 1 and L below 0.26 um the kit's generator alternates the gate
+  contacts between top and bottom, which the script's gate bars do not
+  expect. The second buffer stages are single fingers of 4 and 2 um.
+
+Bias resistors split into array units moved Iref
+  R1 and R2 first became units of 5.3 um, sized from the sheet resistance,
+  and Iref fell 5 % at every corner: the combined model adds a head
+  resistance of about 409 Ohm a unit, so three units add two heads. Units of
+  5.09 um restore R1 within 0.05 % at every corner (R2 reads 1.5 % high,
+  29.2 against 28.8 kOhm).
+
+Bias resistor end off the guard ring
+  The generator's guard ring has metal1 on its sides only, so R1's far end,
+  drawn to the ring's top, was open in LVS. It now reaches the ring's side.
+
 Benches
 -------
 
@@ -195,6 +247,26 @@ Mod run over its CPU budget
   x2's peak 120, 99 and 218 mV against 142, 99 and 222 mV, power equal to
   four digits), and none of the fifteen mismatch samples, five at each
   corner, left the physical range (``signoff sim`` on the bench change).
+
+Comparator bench's first decision from a low tail
+  The comparator bench started its first decision with tail at its operating
+  point (0.45 V, against 0.79 V in steady state at ss_cold). With the drawn
+  cell's 16 fF on tail that decision ran about 40 ps late and the skew read
+  66.7 ps. The bench's .ic now sets tail to vdd, as a clock period leaves it,
+  and the schematic's skew at ss_cold reads 16.2 ps in place of 29.8 ps.
+
+False state in the start-up bench with the drawn bias
+  With rudel_bias extracted, the ``startup`` run at ff_hot stepped 0.26 ns
+  across a comparator decision at 10.89 us, near the end of the supply ramp,
+  and Newton's iterates put DAC1's first node at -271 V and dac at 2.7 V: the
+  body of the array's first unit, past its 211 V, stayed in res_xhigh_po's
+  false state, with d1 ending at -889 V. The supplies still delivered power
+  and x1 stayed below vdd, so none of the bench's guards tripped and both rows
+  read met (525.9 uA of int1 current against 476). The ``startup`` and ``mod``
+  benches now place breakpoints through each decision from one include, and
+  check that iin, idum, dac, dacb, x1 and x2 stay within the rails, as well as
+  the supply power; a run that leaves them is repeated once with a 4 ns cap
+  and fails if it leaves them again. The same deck then reads 474.7 uA.
 
 Latch at its symmetric point in the DC measurement
   The operating point that measures RDAC1 left the output latch at its

@@ -49,16 +49,19 @@ rsrcn srcn x2n 2k
 cx2p x2p 0 0.5p
 cx2n x2n 0 0.5p
 
-xcomparator x2p x2n clk dout doutb vdd vss rudel_comparator
-xdriver dout doutb dac dacb vref vss rudel_dac_driver
+xcomparator x2p x2n clk q qb dout doutb vdd vss rudel_comparator
+xdriver q qb dac dacb vref vss rudel_dac_driver
 
-* Add the top level's wire loads and one gate on each output
+* Add the top level's wire loads and the decimator's route and input
+cw_q q vss 5f
+cw_qb qb vss 5f
 cw_dac dac vss 20f
 cw_dacb dacb vss 20f
 cw_dout dout vss 10f
 cw_doutb doutb vss 10f
-cl_dout dout 0 5f
-cl_doutb doutb 0 5f
+.include ../decimator_input.inc
+xdecimator dout vdd vss decimator_input
+xdecimatorb doutb vdd vss decimator_input
 
 * Load dac and dacb with DAC1 and DAC2, their far ends held at vcm
 * params_loads.inc holds the kit's units of both networks as the cells place
@@ -72,12 +75,12 @@ vsum_n sum_n 0 {vcm}
 .include params_loads.inc
 
 * Start from the reset state with b = -1
-.ic v(dout)=0 v(doutb)={vdd} v(dac)={vref} v(dacb)=0
+.ic v(q)=0 v(qb)={vdd} v(dac)={vref} v(dacb)=0
 + v(xcomparator.outp)=0 v(xcomparator.outn)=0 v(xcomparator.da)=0 v(xcomparator.db)=0
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(dout) v(dac) v(dacb) v(vref) i(vhold_iin) i(vsum_p) i(vsum_n)
+save v(vdd) v(clk) v(q) v(dac) v(dacb) v(vref) i(vhold_iin) i(vsum_p) i(vsum_n)
 tran 5p 310n 0 20p
 
 let tclk = 97.65625e-9
@@ -104,7 +107,7 @@ while k lt 4
   let edge[k] = tc
   let tsample = tc + 5n
   let qnow = -1
-  meas tran qnow find v(dout) at=$&tsample
+  meas tran qnow find v(q) at=$&tsample
   if qnow lt -0.5
     echo "error: decision $&rise not read"
     quit 1
@@ -116,7 +119,7 @@ while k lt 4
   end
   let tq = -1
   let td = -1
-  meas tran tq when v(dout)=$&vhalf cross=1 td=$&tc
+  meas tran tq when v(q)=$&vhalf cross=1 td=$&tc
   meas tran td when v(dac)=$&vrhalf cross=1 td=$&tc
   if tq lt tc or td lt tc
     echo "error: no output edge after clock $&rise"
@@ -196,7 +199,7 @@ if area_source lt 0 or area_sink lt 0
   quit 1
 end
 
-* dout rises at the 1 decisions (edges 1 and 3) and falls at the 0 decisions
+* q rises at the 1 decisions (edges 1 and 3) and falls at the 0 decisions
 let comp_delay_rise_s = qdelay[2]
 let comp_delay_fall_s = qdelay[1]
 let dac1_delay_sink_s = dacdelay[2]
@@ -255,8 +258,8 @@ while j lt 2
     let vh = mean(v(vdd)) / 2
     let qbefore = -10
     let qafter = -10
-    meas tran qbefore find v(dout) at=55n
-    meas tran qafter find v(dout) at=111.5n
+    meas tran qbefore find v(q) at=55n
+    meas tran qafter find v(q) at=111.5n
     if qbefore lt -1 or qafter lt -1
       echo "error: offset trial not measured"
       quit 1
