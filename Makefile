@@ -98,10 +98,12 @@ build/layout/%.merged.spice: build/layout/%.gds layout/extract.tcl rudel/fingers
 	@grep -q "exttospice finished" build/layout/$*/extract.log || { tail -20 build/layout/$*/extract.log; echo "error: Magic did not finish the extraction of $*"; exit 1; }
 	$(PYTHON) -m rudel.fingers build/layout/$*/$*.fingers.spice build/xschem/$*.spice $@
 
-# Plot the drawn cells from their GDS
+# Plot the drawn cells from their GDS, in the order of the signal
+PLOTTED := $(filter $(DRAWN),rudel_int1 rudel_int2 rudel_comparator rudel_dac_driver rudel_bias)
+
 layout-plot: layout
-	$(LAYOUT_PYTHON) layout/plot_layout.py build/layout/rudel_int1.gds doc/rudel_int1_layout.png \
-	  "make layout-plot, commit $$(git describe --always --dirty)"
+	$(LAYOUT_PYTHON) layout/plot_layout.py doc/layout.png \
+	  "make layout-plot, commit $$(git describe --always --dirty)" $(PLOTTED:%=build/layout/%.gds)
 
 include model/model.mk
 include model/sweeps.mk

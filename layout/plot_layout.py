@@ -1,4 +1,4 @@
-"""Layout plot from a GDS."""
+"""Layout plot of drawn cells from their GDS."""
 
 import sys
 
@@ -20,25 +20,49 @@ LAYERS = [
     ((72, 20), 0x909020, "met5"),
 ]
 CAPTION_LAYER = (255, 0)
+GAP_UM = 15.0
 
 
-def plot(gds, png, caption):
-    print(f"plot: reading {gds}")
-    view = lay.LayoutView()
-    index = view.load_layout(gds, True)
-    layout = view.cellview(index).layout()
-    top = layout.top_cell()
-    box = top.dbbox()
+def gather(gds_files):
+    """Place the top cell of each GDS side by side in one layout."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    sheet = layout.create_cell("cells")
+    captions = []
+    x = 0.0
+    for gds in gds_files:
+        print(f"plot: reading {gds}")
+        source = db.Layout()
+        source.read(gds)
+        top = source.top_cell()
+        cell = layout.create_cell(top.name)
+        cell.copy_tree(top)
+        box = cell.dbbox()
+        offset = db.DVector(x - box.left, -box.bottom)
+        sheet.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(offset)))
+        captions.append((f"{top.name}, {box.width():.1f} x {box.height():.1f} um", x))
+        x += box.width() + GAP_UM
+    return layout, sheet, captions
 
-    # Write the caption above the cell
-    height = box.height() * 0.022
-    title = f"{top.name}, {box.width():.1f} x {box.height():.1f} um, {caption}"
-    text = db.DText(title, box.left, box.top + height * 0.8)
-    text.size = height
+
+def plot(png, caption, gds_files):
+    layout, sheet, captions = gather(gds_files)
+    box = sheet.dbbox()
+
+    # Name each cell below it and the run above the sheet
+    height = max(box.height() * 0.025, 3.0)
     caption_index = layout.layer(*CAPTION_LAYER)
-    top.shapes(caption_index).insert(text)
+    for name, x in captions:
+        text = db.DText(name, x, box.bottom - height * 1.6)
+        text.size = height
+        sheet.shapes(caption_index).insert(text)
+    title = db.DText(caption, box.left, box.top + height * 0.8)
+    title.size = height
+    sheet.shapes(caption_index).insert(title)
 
-    # Show the drawn layers and the caption only
+    # Show the drawn layers and the captions only
+    view = lay.LayoutView()
+    view.show_layout(layout, True)
     view.clear_layers()
     for (number, datatype), colour, name in LAYERS + [(CAPTION_LAYER, 0x000000, "caption")]:
         node = lay.LayerPropertiesNode()
@@ -58,14 +82,15 @@ def plot(gds, png, caption):
     view.set_config("default-text-size", str(height))
     view.max_hier()
 
-    # Fit the cell and its caption with a small margin
-    frame = db.DBox(box.left, box.bottom, box.right, box.top + height * 2.5)
+    # Fit the sheet and its captions with a small margin
+    frame = db.DBox(box.left, box.bottom - height * 2.5, box.right, box.top + height * 2.5)
     view.zoom_box(frame.enlarged(box.width() * 0.02, box.height() * 0.02))
-    view.save_image(png, 900, int(900 * frame.height() / frame.width()))
-    print(f"plot: wrote {png} ({box.width():.1f} x {box.height():.1f} um)")
+    width = 1400
+    view.save_image(png, width, int(width * frame.height() / frame.width()))
+    print(f"plot: wrote {png} ({len(gds_files)} cells, {box.width():.1f} x {box.height():.1f} um)")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        sys.exit("usage: plot_layout.py GDS PNG CAPTION")
-    plot(*sys.argv[1:])
+    if len(sys.argv) < 4:
+        sys.exit("usage: plot_layout.py PNG CAPTION GDS [GDS ...]")
+    plot(sys.argv[1], sys.argv[2], sys.argv[3:])
