@@ -102,6 +102,28 @@ def merge_fingers(body):
     return merged, others, sum(len(f) for f in groups.values())
 
 
+def drop_shorted(body):
+    """Leave out the devices whose every terminal is on one net.
+
+    Such a device, a shorted dummy finger or the end unit of a resistor array,
+    carries no current and couples nothing, so no node's equation changes
+    without it, while ngspice would still evaluate it at every iteration (a
+    res_xhigh_po unit costs about as much as five transistors).
+    """
+    kept, dropped = [], 0
+    for line in body:
+        fields = line.split()
+        if fields[0][0] in "Xx":
+            models = [k for k, token in enumerate(fields) if token.startswith("sky130_fd_pr__")]
+            if not models or models[0] < 2:
+                raise ValueError(f"unparsed device line {line!r}")
+            if len(set(fields[1:models[0]])) == 1:
+                dropped += 1
+                continue
+        kept.append(line)
+    return kept, dropped
+
+
 def canonical_capacitors(others):
     """Put the extracted wiring capacitors in one order, whatever Magic's.
 
@@ -154,13 +176,14 @@ def main(argv):
         raise SystemExit(f"error: no labelled net for the ports {missing}")
 
     # Merge the fingers and write the schematic's port order
+    body, shorted = drop_shorted(body)
     merged, others, fingers = merge_fingers(body)
     others = canonical_capacitors(others)
     lines = [f"* {name}, extracted by Magic with parallel fingers merged by rudel.fingers",
              f".subckt {name} {' '.join(wanted)}", *merged, *others, f".ends {name}"]
     out.write_text("\n".join(lines) + "\n")
-    print(f"fingers: {fingers} fingers merged into {len(merged)} devices, "
-          f"{len(others)} other elements kept, written to {out}")
+    print(f"fingers: {shorted} shorted devices left out, {fingers} fingers merged into "
+          f"{len(merged)} devices, {len(others)} other elements kept, written to {out}")
 
 
 if __name__ == "__main__":

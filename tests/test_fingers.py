@@ -55,6 +55,25 @@ def test_other_elements_and_ports_are_kept(tmp_path):
     assert lines[-1] == ".ends pair"
 
 
+def test_devices_shorted_on_one_net_are_left_out(tmp_path):
+    lines, devices = merged_devices(tmp_path)
+    # the shorted dummy finger and the shorted end unit go, while a unit with
+    # both ends on mid but its body on vss stays
+    assert not any(d[1:5] == ["tail"] * 4 for d in devices)
+    assert not any(line.startswith("X9 ") for line in lines)
+    assert any(line.startswith("X10 mid mid vss") for line in lines)
+    pair = [d for d in devices if d[5] == "sky130_fd_pr__pfet_01v8_lvt"]
+    assert len(pair) == 1 and params(pair[0])["w"] == 40
+
+
+def test_a_device_line_without_a_kit_model_fails(tmp_path):
+    extracted = tmp_path / "nomodel.spice"
+    extracted.write_text((CASES / "fingers_extracted.spice").read_text()
+                         .replace("X9 vss vss vss sky130_fd_pr__res_xhigh_po_0p69", "X9 vss vss vss someresistor"))
+    with pytest.raises(ValueError):
+        merged_devices(tmp_path, extracted=extracted)
+
+
 def test_a_port_without_a_net_fails(tmp_path):
     schematic = tmp_path / "schematic.spice"
     schematic.write_text(".subckt pair in out bias bias2 mid tail vss nowhere\n.ends\n")
