@@ -55,7 +55,7 @@ def shortened_mod_deck():
 def run_transistors(run, header, netlist):
     """Run the mod bench's deck, shortened, on the cells of this bench."""
     (run / "agree_mod.inc").write_text(shortened_mod_deck())
-    for part in ("mod_supplies.inc", "mod_loop.inc"):
+    for part in ("mod_supplies.inc", "step_markers.inc", "mod_loop.inc", "decimator_input.inc"):
         (run / part).write_text((ROOT / "benches" / part).read_text())
     (run / "rudel_modulator.spice").write_text((ROOT / "spice" / "rudel_modulator.spice").read_text())
     deck = run / "agree_mod.sp"

@@ -35,7 +35,8 @@ def main():
     silicon, factor = sweeps.silicon(block)
     ifs = sweeps.full_scale(silicon)
     print(f"model: res_xhigh_po silicon factor {factor:.4f} at {block['temp_c']:g} C on "
-          "RDAC1, the dummy, R2, DAC2 and the resonator (ngspice simulates the 27 C value)")
+          "RDAC1, the dummy, the resonator and DAC2's arms from dac (ngspice simulates the "
+          "27 C value)")
     print(f"ifs_silicon_ua = {ifs * 1e6:.4f}")
 
     # amplitude sweep through the peak and through the 1 uA point

@@ -48,13 +48,13 @@ T {R2 = 2 units of 50k} 1770 1870 0 0 0.2 0.2 {}
 T {second unit} 2570 1870 0 0 0.2 0.2 {}
 T {C2 0.75 pF, bottom plate on the driven side: x2 peak about 0.3 V at ff_hot and half scale} 3370 1870 0 0 0.2 0.2 {}
 T {C2 0.75 pF, as C1} 170 2090 0 0 0.2 0.2 {}
-T {T arm Ra = 2 units} 970 2090 0 0 0.2 0.2 {}
-T {second unit} 1770 2090 0 0 0.2 0.2 {}
-T {T shunt 6.2k, res_high_po as the arms: Reff = 1.82 MOhm, a2/(a1 c1) = 2.1, centred on the model's SNDR at ss_cold and ff_hot in silicon} 2570 2090 0 0 0.2 0.2 {}
+T {T arm Ra = 2 units of 50k res_xhigh_po: its corner and temperature coefficient follow RDAC1, so a2/(a1 c1) spans about 1.4 : 1 in silicon, not 2.2 : 1} 970 2090 0 0 0.2 0.2 {}
+T {second unit, xhigh as R9} 1770 2090 0 0 0.2 0.2 {}
+T {second shunt 18k, res_high_po: Reff = 2.01 MOhm, a2/(a1 c1) = 1.89, centred on the model's SNDR at ss_cold and ff_hot in silicon} 2570 2090 0 0 0.2 0.2 {}
 T {T arm Rb = 2 units} 3370 2090 0 0 0.2 0.2 {}
 T {second unit} 170 2310 0 0 0.2 0.2 {}
-T {T arm Ra = 2 units} 970 2310 0 0 0.2 0.2 {}
-T {second unit} 1770 2310 0 0 0.2 0.2 {}
+T {T arm Ra = 2 units, as R9} 970 2310 0 0 0.2 0.2 {}
+T {second unit, as R10} 1770 2310 0 0 0.2 0.2 {}
 T {T shunt, as R11} 2570 2310 0 0 0.2 0.2 {}
 T {T arm Rb = 2 units} 3370 2310 0 0 0.2 0.2 {}
 T {second unit} 170 2530 0 0 0.2 0.2 {}
@@ -72,7 +72,7 @@ T {on feeds iin and op feeds idum, so x2 > 0 draws charge from x1: a resonator, 
 T {2 MOhm units of 0p35 x 271.2 um, the same unit in every arm so that the T ratio tracks} 40 3920 0 0 0.3 0.3 {}
 T {x2 arm from on, 5 units: 10M, so the T loads OTA2 with only 11.7 MOhm} 170 3990 0 0 0.2 0.2 {}
 T {second unit} 970 3990 0 0 0.2 0.2 {}
-T {shunt 3M to vcm, a unit and two in parallel: Reff = 10M + 10M + 10M x 10M/3M = 53 MOhm, g = 4.8e-4} 170 4210 0 0 0.2 0.2 {}
+T {shunt 4.76M to vcm, a 3.76M unit and two in parallel: Reff = 10M + 10M + 10M x 10M/4.76M = 41 MOhm, g = 6.2e-4} 170 4210 0 0 0.2 0.2 {}
 T {arm into iin, 5 units: 4kT/R of 11.7 MOhm, 11 pA a side} 970 4210 0 0 0.2 0.2 {}
 T {second unit} 1770 4210 0 0 0.2 0.2 {}
 T {x2 arm from op, as R19 to R23} 970 4430 0 0 0.2 0.2 {}
@@ -263,15 +263,15 @@ C {devices/lab_pin.sym} 3300 1940 0 0 {name=l142 sig_type=std_logic lab=fbn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 2130 0 0 {name=C2 model=cap_mim_m3_1 W=19.2 L=19.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 2100 0 0 {name=l143 sig_type=std_logic lab=vgn}
 C {devices/lab_pin.sym} 100 2160 0 0 {name=l144 sig_type=std_logic lab=fbp}
-C {sky130_fd_pr/res_high_po_0p35.sym} 900 2130 0 0 {name=R9 L=49.27 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 900 2130 0 0 {name=R9 L=33.8 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 2100 0 0 {name=l145 sig_type=std_logic lab=dac}
 C {devices/lab_pin.sym} 900 2160 0 0 {name=l146 sig_type=std_logic lab=tp1}
 C {devices/lab_pin.sym} 880 2130 0 1 {name=l147 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1700 2130 0 0 {name=R10 L=49.27 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1700 2130 0 0 {name=R10 L=33.8 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1700 2100 0 0 {name=l148 sig_type=std_logic lab=tp1}
 C {devices/lab_pin.sym} 1700 2160 0 0 {name=l149 sig_type=std_logic lab=tpm}
 C {devices/lab_pin.sym} 1680 2130 0 1 {name=l150 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_5p73.sym} 2500 2130 0 0 {name=R11 L=108.53 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2500 2130 0 0 {name=R11 L=76.9 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2500 2100 0 0 {name=l151 sig_type=std_logic lab=tpm}
 C {devices/lab_pin.sym} 2500 2160 0 0 {name=l152 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 2480 2130 0 1 {name=l153 sig_type=std_logic lab=vss}
@@ -283,15 +283,15 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 100 2350 0 0 {name=R13 L=49.27 model=res_h
 C {devices/lab_pin.sym} 100 2320 0 0 {name=l157 sig_type=std_logic lab=tp2}
 C {devices/lab_pin.sym} 100 2380 0 0 {name=l158 sig_type=std_logic lab=vgp}
 C {devices/lab_pin.sym} 80 2350 0 1 {name=l159 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 900 2350 0 0 {name=R14 L=49.27 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 900 2350 0 0 {name=R14 L=33.8 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 2320 0 0 {name=l160 sig_type=std_logic lab=dacb}
 C {devices/lab_pin.sym} 900 2380 0 0 {name=l161 sig_type=std_logic lab=tn1}
 C {devices/lab_pin.sym} 880 2350 0 1 {name=l162 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1700 2350 0 0 {name=R15 L=49.27 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1700 2350 0 0 {name=R15 L=33.8 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1700 2320 0 0 {name=l163 sig_type=std_logic lab=tn1}
 C {devices/lab_pin.sym} 1700 2380 0 0 {name=l164 sig_type=std_logic lab=tnm}
 C {devices/lab_pin.sym} 1680 2350 0 1 {name=l165 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_5p73.sym} 2500 2350 0 0 {name=R16 L=108.53 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2500 2350 0 0 {name=R16 L=76.9 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2500 2320 0 0 {name=l166 sig_type=std_logic lab=tnm}
 C {devices/lab_pin.sym} 2500 2380 0 0 {name=l167 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 2480 2350 0 1 {name=l168 sig_type=std_logic lab=vss}
@@ -361,7 +361,7 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3300 4030 0 0 {name=R23 L=271.2 model=res
 C {devices/lab_pin.sym} 3300 4000 0 0 {name=l217 sig_type=std_logic lab=sn4}
 C {devices/lab_pin.sym} 3300 4060 0 0 {name=l218 sig_type=std_logic lab=snm}
 C {devices/lab_pin.sym} 3280 4030 0 1 {name=l219 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 4250 0 0 {name=R24 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 4250 0 0 {name=R24 L=510 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 4220 0 0 {name=l220 sig_type=std_logic lab=snm}
 C {devices/lab_pin.sym} 100 4280 0 0 {name=l221 sig_type=std_logic lab=snv}
 C {devices/lab_pin.sym} 80 4250 0 1 {name=l222 sig_type=std_logic lab=vss}
@@ -405,7 +405,7 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 4690 0 0 {name=R34 L=271.2 model=res_
 C {devices/lab_pin.sym} 100 4660 0 0 {name=l250 sig_type=std_logic lab=sp4}
 C {devices/lab_pin.sym} 100 4720 0 0 {name=l251 sig_type=std_logic lab=spm}
 C {devices/lab_pin.sym} 80 4690 0 1 {name=l252 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 4690 0 0 {name=R35 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 4690 0 0 {name=R35 L=510 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 4660 0 0 {name=l253 sig_type=std_logic lab=spm}
 C {devices/lab_pin.sym} 900 4720 0 0 {name=l254 sig_type=std_logic lab=spv}
 C {devices/lab_pin.sym} 880 4690 0 1 {name=l255 sig_type=std_logic lab=vss}
@@ -455,3 +455,13 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2500 5350 0 0 {name=R44 L=271.2 model=res
 C {devices/lab_pin.sym} 2500 5320 0 0 {name=l286 sig_type=std_logic lab=spv}
 C {devices/lab_pin.sym} 2500 5380 0 0 {name=l287 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 2480 5350 0 1 {name=l288 sig_type=std_logic lab=vss}
+T {first shunt of the dac T, 17k res_high_po at tp1: DAC2 becomes a double T whose value goes as the xhigh arms to about the power 1.45} 170 5530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 100 5570 0 0 {name=R45 L=72.6 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 100 5540 0 0 {name=l289 sig_type=std_logic lab=tp1}
+C {devices/lab_pin.sym} 100 5600 0 0 {name=l290 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 80 5570 0 1 {name=l291 sig_type=std_logic lab=vss}
+T {first shunt of the dacb T, as R45} 970 5530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 900 5570 0 0 {name=R46 L=72.6 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 5540 0 0 {name=l292 sig_type=std_logic lab=tn1}
+C {devices/lab_pin.sym} 900 5600 0 0 {name=l293 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 880 5570 0 1 {name=l294 sig_type=std_logic lab=vss}

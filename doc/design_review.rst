@@ -160,7 +160,17 @@ sim`` runs of the bench named while the fix was made.
        with a 53 MOhm resonator (Design failures): the ideal loop peaks at
        75.0, 72.8 and 73.2 dB in silicon, and the sndr row reads 72.2, 70.8
        and 70.6 dB (CI run on commit 7ea4a8e, with R2 and DAC2 of
-       res_high_po; 72.2, 70.5 and 70.7 dB on commit 8b22feb before).
+       res_high_po; 72.2, 70.5 and 70.7 dB on commit 8b22feb before). A
+       loss budget on the model (``python3 -m rudel.loss``, 16 tones, paired
+       scatter 0.1 to 0.2 dB) then put the loss from the ideal loop at the
+       measured RC to the model at 2.15, 1.52 and 2.84 dB at tt, ss_cold and
+       ff_hot: noise 0.58, 0.27 and 0.86 dB, DAC1's rise and fall skew 1.44,
+       0.99 and 0.69 dB, OTA2 0.79 dB at ff_hot, the delays at equal edges
+       0.4 dB at most, and the ratio's spread a further 3.3 dB at ss_cold,
+       where the ratio was 3.15. DAC2 is now a double T with res_xhigh_po arms
+       from dac, so the ratio spans 1.40 : 1, and the sndr row moved from
+       73.24, 71.69 and 71.07 dB to 73.92, 72.75 and 73.13 dB on the same
+       cells (Design failures).
    * - R15
      - The comparator remembers its last decision by more than 1 mV.
      - minor

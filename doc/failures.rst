@@ -337,6 +337,34 @@ Peak SNDR below 70 dB at ff_hot on the model
   ideal loop at 75.0, 73.0 and 73.2 dB. DAC2's shunt is now 17.56 um and the
   resonator's shunt a unit in series with two in parallel.
 
+Excess loop delay blamed for the margin
+  Setting every delay of the model to zero raised the peak by 1.1 to 1.6 dB,
+  so the excess loop delay looked like the largest loss. Taken apart one
+  effect at a time (16 tones from bin 41 to 421, 15 levels, 2^16 clocks, the
+  block parameters of the CI run on commit 7ea4a8e), the delays with equal
+  rising and falling edges cost 0.01, 0.27 and 0.39 dB at tt, ss_cold and
+  ff_hot. The gain came from DAC1's 42 to 47 ps of rise and fall skew, whose
+  charge follows the bit transitions and enters unshaped at the input, where
+  nothing in rudel_int2 can cancel it.
+
+Re-centring the loop alone
+  Scaling the ratio a2/(a1 c1) by 0.9 and the resonator coefficient by 1.3
+  raised ss_cold by 0.6 dB on the model bench and cost ff_hot 0.5 dB (72.63,
+  71.32 and 70.12 dB against 72.15, 70.76 and 70.59 dB, on the block
+  parameters of the CI run). While the ratio followed RDAC1 Cint over 2.2 : 1,
+  no centring gained 1 dB at the worst corner.
+
+Single res_xhigh_po arm in DAC2
+  Making only DAC2's dac-side arm res_xhigh_po, so that DAC2 follows RDAC1's
+  sheet and temperature coefficient, cut the silicon ratio's spread to
+  1.63 : 1 and gained 0.7 dB at the worst corner (72.55, 71.30 and 72.30 dB on
+  the same parameters). DAC2 is now a double T: a res_xhigh_po arm from dac
+  with a res_high_po shunt after it, then the former T, which spreads the
+  ratio over 1.40 : 1 (2.01, 2.39 and 1.72 at tt, ss_cold and ff_hot in
+  silicon). The model bench reads 73.92, 72.75 and 73.13 dB with the other
+  cells as committed on commit e486786, against 73.24, 71.69 and 71.07 dB with
+  the former rudel_int2 on the same cells.
+
 Verilator unrolled the model's sub-steps
   Unrolling the 64 sub-steps and the matrix exponential wrote 5 MB of C++
   and took 69 s to build. ``--unroll-count 4`` builds in 11 s, runs about

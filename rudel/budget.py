@@ -67,11 +67,16 @@ class Design:
     cint: float = 5e-12
     r2: float = 100e3
     c2: float = 0.75e-12
-    loop_ratio: float = 2.1
+    loop_ratio: float = 1.89
     resonator_x2_arm: float = 10e6
-    resonator_shunt: float = 3e6
+    resonator_shunt: float = 4.76e6
     resonator_input_arm: float = 10e6
-    arm: float = 100e3
+    # DAC2, a double T from dac: two res_xhigh_po arms, each with a
+    # res_high_po shunt to vcm after it, then a res_high_po arm into the
+    # summing node; the second shunt sets the value
+    dac2_xhigh_arm: float = 50e3
+    dac2_first_shunt: float = 17e3
+    dac2_output_arm: float = 100e3
     c_gs: float = 1e-12
     gbw_factor: float = 10.0
     ota_en: float = 10e-9
@@ -175,13 +180,51 @@ def rdac2_for_ratio(ratio, rdac1_ohm, cint, r2_ohm, fs, vref, vcm):
     return vref / (vref - vcm) * rdac1_ohm * cint * r2_ohm * fs / ratio
 
 
-def corner_loop_ratio(ratio, corner, silicon=True):
-    """a2/(a1 c1) at a corner; it goes as RDAC1 Cint R2/RDAC2, so as RDAC1 Cint.
+def double_t(xhigh_arm, first_shunt, second_shunt, output_arm):
+    """Transresistance of DAC2's double T into a virtual ground.
 
-    R2 and RDAC2 are both res_high_po, so their ratio holds at every corner.
+    dac drives the first arm to a node shunted to vcm, the second arm to a
+    node shunted again, and the output arm into the summing node.
     """
+    load = 1 / second_shunt + 1 / output_arm
+    return output_arm * ((1 + xhigh_arm * load) * (1 + xhigh_arm / first_shunt)
+                         + xhigh_arm * load)
+
+
+def double_t_second_shunt(reff, xhigh_arm, first_shunt, output_arm):
+    """Second shunt of the double T whose transresistance is reff."""
+    gain = 1 + xhigh_arm / first_shunt
+    load = (reff / output_arm - gain) / (xhigh_arm * gain + xhigh_arm)
+    if load <= 1 / output_arm:
+        raise ValueError("transresistance too low for the double T's arms and first shunt")
+    return 1 / (load - 1 / output_arm)
+
+
+def dac2_resistance(design, corner=None, silicon=True):
+    """DAC2's transresistance for the design's ratio, at a corner if one is given."""
+    reff = rdac2_for_ratio(design.loop_ratio, design.rdac1, design.cint, design.r2, design.fs,
+                           design.vref, design.vcm)
+    second = double_t_second_shunt(reff, design.dac2_xhigh_arm, design.dac2_first_shunt,
+                                   design.dac2_output_arm)
+    if corner is None:
+        return reff
+    xhigh = xhigh_resistance(1.0, corner, silicon)
+    high = high_po_resistance(1.0, corner)
+    return double_t(design.dac2_xhigh_arm * xhigh, design.dac2_first_shunt * high,
+                    second * high, design.dac2_output_arm * high)
+
+
+def corner_loop_ratio(ratio, corner, silicon=True, design=None):
+    """a2/(a1 c1) at a corner; it goes as RDAC1 Cint R2/RDAC2.
+
+    DAC2's arms from dac are res_xhigh_po, like RDAC1, and the double T's
+    value goes as about their 1.45th power over its res_high_po shunts, so
+    RDAC2 takes out RDAC1's spread and part of Cint's.
+    """
+    design = DESIGN if design is None else design
     resistance = xhigh_resistance(1.0, corner, silicon)
-    return ratio * resistance * corner.cap_factor
+    dac2 = dac2_resistance(design, corner, silicon) / dac2_resistance(design)
+    return ratio * resistance * corner.cap_factor * high_po_resistance(1.0, corner) / dac2
 
 
 def corner_resonator(resonator, corner, silicon=True):
@@ -396,14 +439,15 @@ def state_swing(level, design=DESIGN, clocks=4096, settle=256):
     return unit * np.abs(x1[settle:]).max(), unit * np.abs(x2[settle:]).max()
 
 
-def corner_design(corner, design=DESIGN, silicon=False):
+def corner_design(corner, design=None, silicon=False):
     """The design with every resistor and capacitor at a corner."""
+    design = DESIGN if design is None else design
     resistance = xhigh_resistance(1.0, corner, silicon)
     capacitance = corner.cap_factor
     return replace(design, rdac1=design.rdac1 * resistance,
                    r2=high_po_resistance(design.r2, corner),
                    cint=design.cint * capacitance, c2=design.c2 * capacitance,
-                   loop_ratio=corner_loop_ratio(design.loop_ratio, corner, silicon),
+                   loop_ratio=corner_loop_ratio(design.loop_ratio, corner, silicon, design),
                    resonator_x2_arm=design.resonator_x2_arm * resistance,
                    resonator_shunt=design.resonator_shunt * resistance,
                    resonator_input_arm=design.resonator_input_arm * resistance)
@@ -436,7 +480,8 @@ def main():
     rdac2 = rdac2_for_ratio(design.loop_ratio, design.rdac1, design.cint, design.r2,
                             design.fs, design.vref, design.vcm)
     a2 = a2_coefficient(rdac2, design.c2, design.fs, design.vref, design.vcm)
-    shunt = t_network_shunt(rdac2, design.arm, design.arm)
+    second_shunt = double_t_second_shunt(rdac2, design.dac2_xhigh_arm, design.dac2_first_shunt,
+                                         design.dac2_output_arm)
     ifs = full_scale(design.rdac1, design.vref, design.vcm)
     cp = design.cp()
     gbw = required_gbw(a1, design.fs, design.cint, cp, design.gbw_factor)
@@ -459,8 +504,10 @@ def main():
     print(_row("RDAC2 effective", [f"{rdac2 / 1e6:.3f}"], "MOhm"))
     print(_row("a2", [f"{a2:.4f}"]))
     print(_row("a2/(a1 c1)", [f"{a2 / (a1 * c1):.3f}"]))
-    print(_row("T-network arms", [f"{design.arm / 1e3:.1f}"], "kOhm each"))
-    print(_row("T-network shunt to vcm", [f"{shunt / 1e3:.3f}"], "kOhm"))
+    print(_row("DAC2 arms from dac, xhigh", [f"{design.dac2_xhigh_arm / 1e3:.1f}"], "kOhm each"))
+    print(_row("DAC2 first shunt to vcm", [f"{design.dac2_first_shunt / 1e3:.3f}"], "kOhm"))
+    print(_row("DAC2 second shunt to vcm", [f"{second_shunt / 1e3:.3f}"], "kOhm"))
+    print(_row("DAC2 arm into the summing node", [f"{design.dac2_output_arm / 1e3:.1f}"], "kOhm"))
     print(_row("resonator T, arm from x2", [f"{design.resonator_x2_arm / 1e6:.2f}"], "MOhm"))
     print(_row("resonator T, shunt to vcm", [f"{design.resonator_shunt / 1e6:.2f}"], "MOhm"))
     print(_row("resonator T, arm into iin", [f"{design.resonator_input_arm / 1e6:.2f}"], "MOhm"))

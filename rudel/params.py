@@ -11,6 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
+from rudel import budget
+
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "params"
 FS_HZ = 10.24e6
@@ -31,7 +33,8 @@ DECK_FIGURES = {
     "ota2": ("ota2_vin_v", "ota2_vout_v", "ota2_gain", "ota2_ugf_hz", "ota2_pole_hz"),
     "int1": ("rdac1_ohm", "rdummy_ohm", "cint_f", "cint_100k_f", "cint_10meg_f",
              "ctotal_f", "ctotal_100k_f", "ctotal_10meg_f"),
-    "int2": ("r2_ohm", "rdac2_ohm", "rres_ohm", "c2_f", "csum_f"),
+    "int2": ("r2_ohm", "rdac2_ohm", "rdac2_output_ohm", "rdac2_silicon_ohm",
+             "rdac2_output_silicon_ohm", "rres_ohm", "c2_f", "csum_f"),
     "noise": ("rdac_stand_ohm", "rdummy_stand_ohm", "rres_stand_ohm"),
     "comparator": ("comp_delay_rise_s", "comp_delay_fall_s", "dac1_delay_sink_s",
                    "dac1_delay_source_s", "dac1_sink_a", "dac1_source_a", "dac_low_v",
@@ -42,18 +45,22 @@ DECK_FIGURES = {
 }
 NOISE_SPECTRUM = "noise_spectrum.dat"
 
-# Keys of model_params.json: the model's block parameters, then four more
+# Keys of model_params.json: the model's block parameters, then eight more
 # An OTA's dominant pole says where its gain starts to fall, since OTA2's last
 # unity-gain crossing lies far above its single-pole extrapolation. DAC1's
 # current reaches iin later than the dac edge by the array's RC. cp2_f is the
-# capacitance on OTA2's summing node besides C2.
+# capacitance on OTA2's summing node besides C2. The comparator's clock-to-q
+# delays split the dac edges between it and the driver for the loss budget.
+# DAC2's silicon values carry res_xhigh_po's temperature factor on its arms.
 KEYS = ("corner", "process", "vdd", "temp_c", "fs_hz", "vref_v", "vcm_v", "cint_f", "cp_f",
         "rdac1_ohm", "rdummy_ohm", "r2_ohm", "c2_f", "rdac2_ohm", "rres_ohm",
         "ota1_gain", "ota1_ugf_hz", "ota1_offset_v", "ota2_gain", "ota2_ugf_hz",
         "ota2_offset_v", "comp_delay_s", "comp_offset_v", "comp_memory_v",
         "dac1_sink_a", "dac1_source_a", "dac1_delay_sink_s", "dac1_delay_source_s",
         "dac2_delay_s", "noise_white_a2hz", "noise_flicker_a2",
-        "ota1_pole_hz", "ota2_pole_hz", "dac1_array_delay_s", "cp2_f")
+        "ota1_pole_hz", "ota2_pole_hz", "dac1_array_delay_s", "cp2_f",
+        "comp_delay_rise_s", "comp_delay_fall_s", "dac2_arm_ohm", "rdac2_silicon_ohm",
+        "dac2_arm_silicon_ohm")
 
 # Sanity ranges, wide enough for every corner, narrow enough to catch a wrong
 # unit or a wrong device, and most of them a factor of 2
@@ -91,6 +98,11 @@ RANGES = {
     "ota2_pole_hz": (1e3, 10e6),
     "dac1_array_delay_s": (0.0, 3e-9),
     "cp2_f": (0.0, 0.5e-12),
+    "comp_delay_rise_s": (0.1e-9, 3e-9),
+    "comp_delay_fall_s": (0.1e-9, 3e-9),
+    "rdac2_silicon_ohm": (0.6e6, 5.4e6),
+    "dac2_arm_ohm": (30e3, 300e3),
+    "dac2_arm_silicon_ohm": (30e3, 300e3),
 }
 
 # DAC1 measured twice, in the cell and on the load built from its units
@@ -253,6 +265,54 @@ def load_subckt(cell, start, ports, name, body="vss"):
         lines.append(f"{device_name} {mapped} {tail}")
     lines.append(f".ends {name}")
     return "\n".join(lines), [rename[node] for node in internal]
+
+
+def silicon_include(netlist_text, factor):
+    """DAC2's network on dac with every res_xhigh_po unit lengthened by factor, and its sources.
+
+    ngspice drops the temperature coefficient of res_xhigh_po's body, so the
+    longer units stand for the silicon value at the corner's temperature.
+    """
+    cells = read_cells(netlist_text)
+    if "rudel_int2" not in cells:
+        raise ParamsError("netlist: no .subckt rudel_int2")
+    text, internal = load_subckt(cells["rudel_int2"], "dac", ["dac", "vgp", "vcm"],
+                                 "params_dac2_silicon")
+    lines = []
+    for line in text.splitlines():
+        if line.startswith(".") or not line.lower().startswith("x"):
+            lines.append(line)
+            continue
+        _, _, model, _ = parse_device(line)
+        if "res_xhigh_po" not in model.lower():
+            lines.append(line)
+            continue
+        fields = _tokens(line)
+        lengths = [k for k, field in enumerate(fields) if field.lower().startswith("l=")]
+        if len(lengths) != 1:
+            raise ParamsError(f"netlist: no single length on the res_xhigh_po unit {line!r}")
+        try:
+            length = float(fields[lengths[0]][2:])
+        except ValueError:
+            raise ParamsError(f"netlist: unit length in {line!r} is not a number") from None
+        fields[lengths[0]] = f"{fields[lengths[0]][:2]}{length * factor:.6g}"
+        lines.append(" ".join(fields))
+    parts = ["* DAC2 at the silicon factor of res_xhigh_po", *lines,
+             "vsilicon_dac sdac 0 dc {vcm}", "vsilicon_sum ssum 0 dc {vcm}",
+             "xdac2_silicon sdac ssum vcm vss params_dac2_silicon"]
+    if internal:
+        parts.append(".nodeset " + " ".join(f"v(xdac2_silicon.{node})={{vcm}}"
+                                            for node in internal))
+    return "\n".join(parts) + "\n"
+
+
+def equivalent_arm(transresistance, output):
+    """Arm of the symmetric T with the same transresistance and output resistance.
+
+    A T of arms a and shunt a^2/(R - 2a) has transresistance R and output
+    resistance a R/(R - a), so a = Rout R/(R + Rout).
+    """
+    return output * transresistance / (transresistance + output)
 
 
 def loads_include(netlist_text):
@@ -424,6 +484,12 @@ def derive(figures, spectrum, environment):
         "dac1_array_delay_s": (comparator["dac1_charge_delay_sink_s"]
                                + comparator["dac1_charge_delay_source_s"]) / 2,
         "cp2_f": int2["csum_f"] - int2["c2_f"],
+        "comp_delay_rise_s": comparator["comp_delay_rise_s"],
+        "comp_delay_fall_s": comparator["comp_delay_fall_s"],
+        "dac2_arm_ohm": equivalent_arm(int2["rdac2_ohm"], int2["rdac2_output_ohm"]),
+        "rdac2_silicon_ohm": int2["rdac2_silicon_ohm"],
+        "dac2_arm_silicon_ohm": equivalent_arm(int2["rdac2_silicon_ohm"],
+                                               int2["rdac2_output_silicon_ohm"]),
     }
     check(params)
 
@@ -480,7 +546,10 @@ def prepare(environment):
     run.mkdir(parents=True, exist_ok=True)
     (run / "params_header.inc").write_text(f".include {environment['header'].resolve()}\n")
     (run / "params_cells.inc").write_text(f".include {environment['netlist'].resolve()}\n")
-    (run / "params_loads.inc").write_text(loads_include(environment["netlist"].read_text()))
+    netlist = environment["netlist"].read_text()
+    (run / "params_loads.inc").write_text(loads_include(netlist))
+    factor = budget.xhigh_temperature_factor(environment["temp_c"])
+    (run / "params_silicon.inc").write_text(silicon_include(netlist, factor))
 
 
 def run_deck(name, run):

@@ -37,9 +37,12 @@ DR_LEVELS = tuple(float(level) for level in np.arange(-100.0, -9.0, 5.0)) + (
 # the 27 C value at every corner, and the sweeps put the silicon factor back.
 SILICON_RESISTORS = ("rdac1_ohm", "rdummy_ohm", "rres_ohm")
 SILICON_CURRENTS = ("dac1_sink_a", "dac1_source_a")
-# res_high_po values (R2 and DAC2 of rudel_int2): ngspice applies their
-# temperature coefficient, so the block benches' values stand as measured.
+# res_high_po values (R2 and DAC2's shunts and output arms in rudel_int2):
+# ngspice applies their temperature coefficient, so the block benches' values
+# stand as measured. DAC2's arms from dac are res_xhigh_po, so its silicon
+# values come from its own deck with those units at the factor.
 HIGH_PO_RESISTORS = ("r2_ohm", "rdac2_ohm")
+DAC2_SILICON = {"rdac2_ohm": "rdac2_silicon_ohm", "dac2_arm_ohm": "dac2_arm_silicon_ohm"}
 
 
 # Parameters
@@ -50,7 +53,8 @@ def load_params(path):
     if not path.is_file():
         raise FileNotFoundError(f"no model parameters at {path}")
     params = json.loads(path.read_text())
-    needed = ("corner", "temp_c", "fs_hz") + SILICON_RESISTORS + HIGH_PO_RESISTORS + SILICON_CURRENTS
+    needed = (("corner", "temp_c", "fs_hz") + SILICON_RESISTORS + HIGH_PO_RESISTORS
+              + SILICON_CURRENTS + tuple(DAC2_SILICON.values()))
     missing = [key for key in needed if key not in params]
     if missing:
         raise ValueError(f"{path} lacks {', '.join(missing)}")
@@ -76,6 +80,11 @@ def silicon(params):
         scaled[key] = params[key] * factor
     for key in SILICON_CURRENTS:
         scaled[key] = params[key] / factor
+    for key, silicon_key in DAC2_SILICON.items():
+        if silicon_key not in params:
+            raise ValueError(f"parameters lack {silicon_key}; measure them again with the "
+                             "model bench")
+        scaled[key] = params[silicon_key]
     # Scale the white noise as the arrays' 4kT/R, which makes most of it
     # (DAC1, dummy and resonator: 83 % of the noise power at tt in the budget)
     if "noise_white_a2hz" in params:

@@ -78,15 +78,36 @@ def test_xhigh_temperature_factor_of_the_kit_card():
     assert budget.xhigh_temperature_factor(85) == pytest.approx(0.866, abs=1e-3)
 
 
+def test_double_t_without_its_first_shunt_is_a_t():
+    assert budget.double_t(50e3, 1e18, 6e3, 100e3) == pytest.approx(
+        budget.t_network_reff(100e3, 100e3, 6e3), rel=1e-9)
+    # by hand: 100k ((1 + 50k/18k + 50k/100k)(1 + 50k/17k) + 50k/18k + 50k/100k)
+    assert budget.double_t(50e3, 17e3, 18e3, 100e3) == pytest.approx(2.0137e6, rel=1e-4)
+
+
+def test_double_t_round_trip():
+    shunt = budget.double_t_second_shunt(2.03e6, 50e3, 17e3, 100e3)
+    assert budget.double_t(50e3, 17e3, shunt, 100e3) == pytest.approx(2.03e6)
+    with pytest.raises(ValueError):
+        budget.double_t_second_shunt(0.5e6, 50e3, 17e3, 100e3)
+
+
 def test_loop_ratio_follows_the_corner_rc():
-    ratio = budget.corner_loop_ratio(2.0, corner("ff_hot"), silicon=False)
-    assert ratio == pytest.approx(2.0 * 0.85 * 0.885)
     assert budget.corner_loop_ratio(2.0, corner("tt")) == pytest.approx(2.0)
     cold = budget.corner_loop_ratio(2.0, corner("ss_cold"))
-    assert cold == pytest.approx(2.0 * 1.15 * 1.0687 * 1.115, rel=1e-4)
     hot = budget.corner_loop_ratio(2.0, corner("ff_hot"))
-    assert hot == pytest.approx(1.30, abs=0.01)
-    assert cold == pytest.approx(2.74, abs=0.01)
+    print(f"ratio 2.0 at tt: {cold:.3f} at ss_cold and {hot:.3f} at ff_hot in silicon")
+    # RDAC1 Cint alone spans 2.10 : 1, the ratio with the double T 1.44 : 1
+    rc = [budget.xhigh_resistance(1.0, corner(name)) * corner(name).cap_factor
+          for name in ("ss_cold", "ff_hot")]
+    assert rc[0] / rc[1] == pytest.approx(2.10, abs=0.01)
+    assert cold / hot == pytest.approx(1.44, abs=0.01)
+    assert cold == pytest.approx(2.41, abs=0.01)
+    assert hot == pytest.approx(1.675, abs=0.01)
+    # ngspice drops the arms' coefficient, so the simulated ratio spreads more
+    simulated = [budget.corner_loop_ratio(2.0, corner(name), silicon=False)
+                 for name in ("ss_cold", "ff_hot")]
+    assert simulated[0] / simulated[1] > cold / hot
 
 
 def test_high_po_follows_its_sheet_and_the_coefficient_that_ngspice_applies():
@@ -120,9 +141,9 @@ def test_resonator_resistance_for_a_coefficient():
 
 
 def test_resonator_of_the_design():
-    assert DESIGN.resonator_reff == pytest.approx(10e6 + 10e6 + 10e6 * 10e6 / 3e6)
-    assert DESIGN.resonator == pytest.approx(4.768e-4, rel=1e-3)
-    assert DESIGN.resonator_noise_resistance == pytest.approx(10e6 + 10e6 * 3e6 / 13e6)
+    assert DESIGN.resonator_reff == pytest.approx(10e6 + 10e6 + 10e6 * 10e6 / 4.76e6)
+    assert DESIGN.resonator == pytest.approx(6.20e-4, rel=1e-3)
+    assert DESIGN.resonator_noise_resistance == pytest.approx(10e6 + 10e6 * 4.76e6 / 14.76e6)
 
 
 def test_t_network_noise_resistance_with_the_driven_end_held():
@@ -157,7 +178,8 @@ def test_x2_swing_at_half_and_most_of_full_scale():
 
 def test_corner_design_scales_the_ratio_and_the_resonator():
     hot = budget.corner_design(corner("ff_hot"))
-    assert hot.loop_ratio == pytest.approx(2.1 * 0.85 * 0.885)
+    assert hot.loop_ratio == pytest.approx(budget.corner_loop_ratio(DESIGN.loop_ratio,
+                                                                    corner("ff_hot"), silicon=False))
     assert hot.resonator == pytest.approx(budget.corner_resonator(DESIGN.resonator,
                                                                   corner("ff_hot"), silicon=False))
     assert hot.r2 == pytest.approx(budget.high_po_resistance(DESIGN.r2, corner("ff_hot")))
@@ -170,8 +192,8 @@ def test_corner_design_scales_the_ratio_and_the_resonator():
 def test_x2_swing_over_the_levels_grows_at_fast_and_hot():
     swings = {item.name: budget.level_step_swing(budget.corner_design(item)) for item in CORNERS}
     assert swings["ss_cold"][1] < swings["tt"][1] < swings["ff_hot"][1]
-    assert 0.13 < swings["tt"][1] < 0.19
-    assert 0.19 < swings["ff_hot"][1] < 0.27
+    assert 0.11 < swings["tt"][1] < 0.17
+    assert 0.19 < swings["ff_hot"][1] < 0.30
 
 
 # Input noise

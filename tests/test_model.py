@@ -73,7 +73,7 @@ def test_coefficients_of_the_design():
     assert k["c1"] == pytest.approx(1.302, rel=1e-3)
     assert k["a2"] / (k["a1"] * k["c1"]) == pytest.approx(DESIGN.loop_ratio, rel=1e-9)
     assert k["resonator"] == pytest.approx(DESIGN.resonator, rel=1e-9)
-    assert k["resonator"] == pytest.approx(4.77e-4, rel=1e-2)
+    assert k["resonator"] == pytest.approx(6.20e-4, rel=1e-2)
     assert k["full_scale_a"] == pytest.approx(1.6e-6)
     assert k["unit_v"] == pytest.approx(0.6)
 

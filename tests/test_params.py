@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rudel import params
+from rudel import budget, params
 from rudel.params import ParamsError
 
 CASES = Path(__file__).parent / "cases"
@@ -20,6 +20,7 @@ def case(name):
 INT1_SCHEMATIC = case("params_int1_schematic.spice")
 INT1_EXTRACTED = case("params_int1_extracted.spice")
 INT2 = case("params_int2_schematic.spice")
+INT2_DOUBLE_T = case("params_int2_double_t.spice")
 
 def subckt_lines(text, name):
     lines = text.splitlines()
@@ -92,6 +93,36 @@ def test_a_resistor_body_off_vss_fails():
     cell = params.read_cells(INT1_SCHEMATIC.replace("XRD2 d2 d1 vss", "XRD2 d2 d1 vdd"))
     with pytest.raises(ParamsError, match="body"):
         params.resistor_network(cell["rudel_int1"], "dac")
+
+
+def test_double_t_ends_on_its_summing_node_and_vcm():
+    cell = params.read_cells(INT2_DOUBLE_T)["rudel_int2"]
+    text, internal = params.load_subckt(cell, "dac", ["dac", "vgp", "vcm"], "params_dac2_p")
+    names = [line.split()[0] for line in text.splitlines()[1:-1]]
+    assert names == ["XR9", "XR10", "XR45", "XR11", "XR12", "XR13", "C_wdac"]
+    assert len(internal) == 3
+
+
+def test_silicon_copy_lengthens_only_the_xhigh_units():
+    text = params.silicon_include(INT2_DOUBLE_T, 1.0687)
+    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("X")}
+    assert "L=36.1221" in lines["XR9"] and "L=36.1221" in lines["XR10"]
+    assert "L=72.6" in lines["XR45"] and "L=76.9" in lines["XR11"]
+    assert "L=49.27" in lines["XR13"]
+    assert "xdac2_silicon sdac ssum vcm vss params_dac2_silicon" in text
+    assert "v(xdac2_silicon.n3)={vcm}" in text
+    # every unit of the old all-xhigh T is lengthened
+    old = params.silicon_include(INT2, 0.5)
+    assert "XR11 vcm n3 vss sky130_fd_pr__res_xhigh_po_5p73 L=7.29" in old
+    with pytest.raises(ParamsError, match="rudel_int2"):
+        params.silicon_include(INT1_SCHEMATIC, 1.0)
+
+
+def test_equivalent_arm_of_a_symmetric_t():
+    shunt = 6.2e3
+    reff = budget.t_network_reff(100e3, 100e3, shunt)
+    output = 100e3 + 100e3 * shunt / (100e3 + shunt)
+    assert params.equivalent_arm(reff, output) == pytest.approx(100e3)
 
 
 def test_loads_need_both_integrators():
@@ -223,8 +254,9 @@ def figures():
         "int1": {"rdac1_ohm": 375e3, "rdummy_ohm": 1.5e6, "cint_f": 5.2e-12,
                  "cint_100k_f": 5.2e-12, "cint_10meg_f": 5.2e-12, "ctotal_f": 10.8e-12,
                  "ctotal_100k_f": 10.8e-12, "ctotal_10meg_f": 10.8e-12},
-        "int2": {"r2_ohm": 100e3, "rdac2_ohm": 1.81e6, "rres_ohm": 45e6, "c2_f": 0.75e-12,
-                 "csum_f": 0.77e-12},
+        "int2": {"r2_ohm": 100e3, "rdac2_ohm": 2.01e6, "rdac2_output_ohm": 114e3,
+                 "rdac2_silicon_ohm": 2.21e6, "rdac2_output_silicon_ohm": 115e3,
+                 "rres_ohm": 45e6, "c2_f": 0.75e-12, "csum_f": 0.77e-12},
         "noise": {"rdac_stand_ohm": 375e3, "rdummy_stand_ohm": 1.5e6, "rres_stand_ohm": 11.7e6},
         "comparator": {
             "comp_delay_rise_s": 0.70e-9, "comp_delay_fall_s": 0.66e-9,
@@ -257,6 +289,10 @@ def test_derived_table():
     assert table["comp_memory_v"] == pytest.approx(40e-6)
     assert table["dac2_delay_s"] == pytest.approx(0.09e-9)
     assert table["dac1_array_delay_s"] == pytest.approx(0.57e-9)
+    assert table["comp_delay_rise_s"] == 0.70e-9 and table["comp_delay_fall_s"] == 0.66e-9
+    assert table["dac2_arm_ohm"] == pytest.approx(114e3 * 2.01e6 / 2.124e6)
+    assert table["rdac2_silicon_ohm"] == 2.21e6
+    assert table["dac2_arm_silicon_ohm"] == pytest.approx(115e3 * 2.21e6 / 2.325e6)
     assert table["noise_white_a2hz"] == pytest.approx(8e-26, rel=5e-3)
     assert table["fs_hz"] == 10.24e6 and table["corner"] == "tt"
 
@@ -310,9 +346,13 @@ def test_run_folder_includes(tmp_path):
     header.write_text(".param vdd=1.8\n")
     netlist.write_text(INT1_EXTRACTED + INT2)
     run = tmp_path / "run"
-    params.prepare({"run": run, "header": header, "netlist": netlist})
+    params.prepare({"run": run, "header": header, "netlist": netlist, "temp_c": 0.0})
     assert (run / "params_header.inc").read_text() == f".include {header}\n"
+    length = 15.85 * budget.xhigh_temperature_factor(0.0)
+    assert f"XR9 n1 dac vss sky130_fd_pr__res_xhigh_po_0p69 L={length:.6g}" in (
+        run / "params_silicon.inc").read_text()
     assert (run / "params_cells.inc").read_text() == f".include {netlist}\n"
     assert "params_dac2_n" in (run / "params_loads.inc").read_text()
     with pytest.raises(ParamsError, match="missing"):
-        params.prepare({"run": run, "header": tmp_path / "none", "netlist": netlist})
+        params.prepare({"run": run, "header": tmp_path / "none", "netlist": netlist,
+                        "temp_c": 0.0})

@@ -279,9 +279,11 @@ def test_silicon_factor_scales_every_xhigh_value():
     assert factor == pytest.approx(1.0687, abs=1e-4)
     for key in ("rdac1_ohm", "rdummy_ohm", "rres_ohm"):
         assert scaled[key] == pytest.approx(params[key] * factor)
-    # R2 and DAC2 are res_high_po, whose coefficient ngspice applies itself
-    for key in ("r2_ohm", "rdac2_ohm"):
-        assert scaled[key] == params[key]
+    # R2 is res_high_po, whose coefficient ngspice applies itself
+    assert scaled["r2_ohm"] == params["r2_ohm"]
+    # DAC2 comes from its deck's copy with the xhigh arms at the factor
+    assert scaled["rdac2_ohm"] == params["rdac2_silicon_ohm"] == 3.8e6
+    assert scaled["dac2_arm_ohm"] == params["dac2_arm_silicon_ohm"]
     for key in ("dac1_sink_a", "dac1_source_a", "noise_white_a2hz"):
         assert scaled[key] == pytest.approx(params[key] / factor)
     assert scaled["cint_f"] == params["cint_f"]
@@ -289,14 +291,19 @@ def test_silicon_factor_scales_every_xhigh_value():
     assert sweeps.full_scale(scaled) == pytest.approx((1.3913e-6 + 1.3901e-6) / 2 / factor)
 
 
-def test_silicon_factor_leaves_dac2_arms_and_an_open_resonator(tmp_path):
-    params = dict(json.loads((CASES / "sndr_model_params.json").read_text()),
-                  dac2_arm_ohm=115e3, rres_ohm=math.inf)
+def test_silicon_factor_leaves_an_open_resonator(tmp_path):
+    params = dict(json.loads((CASES / "sndr_model_params.json").read_text()), rres_ohm=math.inf)
     path = tmp_path / "model_params.json"
     path.write_text(json.dumps(params))
     scaled, factor = sweeps.silicon(sweeps.load_params(path))
-    assert scaled["dac2_arm_ohm"] == 115e3
     assert scaled["rres_ohm"] == math.inf
+
+
+def test_silicon_factor_needs_dac2_silicon_values():
+    params = dict(json.loads((CASES / "sndr_model_params.json").read_text()))
+    del params["dac2_arm_silicon_ohm"]
+    with pytest.raises(ValueError, match="dac2_arm_silicon_ohm"):
+        sweeps.silicon(params)
 
 
 def test_silicon_factor_at_hot_lowers_the_resistors():

@@ -34,6 +34,10 @@ xdut xp xn dac dacb vcm op on fbp fbn cmc cmc ib2 res_iin res_idum vdd vss rudel
 vsum_p xdut.vgp 0 dc {vcm} ac 0
 vsum_n xdut.vgn 0 {vcm}
 
+* DAC2's network again, its res_xhigh_po units lengthened by their silicon
+* temperature factor, which ngspice drops on their bodies
+.include params_silicon.inc
+
 * Seed the T-networks and the resonator arms near vcm
 .nodeset v(xdut.tp1)={vcm} v(xdut.tpm)={vcm} v(xdut.tp2)={vcm} v(xdut.tn1)={vcm}
 + v(xdut.tnm)={vcm} v(xdut.tn2)={vcm} v(xdut.r2p)={vcm} v(xdut.r2n)={vcm}
@@ -47,7 +51,7 @@ vsum_n xdut.vgn 0 {vcm}
 
 .control
 set num_threads=1
-save i(vsum_p) i(vhold_res_iin)
+save i(vsum_p) i(vhold_res_iin) i(vsilicon_sum)
 let vplus = vcm_level + 0.1
 let vminus = vcm_level - 0.1
 set vplus = "$&vplus"
@@ -63,6 +67,7 @@ alter vxp dc = $vminus
 op
 let r2_ohm = 0.2 / (($iplus) - i(vsum_p))
 echo "r2_ohm = $&r2_ohm"
+set r2_value = "$&r2_ohm"
 alter vxp dc = $vrest
 
 * Measure DAC2 between dac's two levels, 0 and vref
@@ -74,6 +79,35 @@ op
 let rdac2_ohm = $vtop / (($iplus) - i(vsum_p))
 echo "rdac2_ohm = $&rdac2_ohm"
 alter vdac dc = $vrest
+
+* Measure DAC2's output resistance from the summing node, less R2
+alter vsum_p dc = $vplus
+op
+set iplus = "$&i(vsum_p)"
+alter vsum_p dc = $vminus
+op
+let gsum = (i(vsum_p) - ($iplus)) / 0.2
+let rdac2_output_ohm = 1 / (gsum - 1 / $r2_value)
+echo "rdac2_output_ohm = $&rdac2_output_ohm"
+alter vsum_p dc = $vrest
+
+* The same two figures with the silicon factor
+alter vsilicon_dac dc = $vtop
+op
+set iplus = "$&i(vsilicon_sum)"
+alter vsilicon_dac dc = 0
+op
+let rdac2_silicon_ohm = $vtop / (($iplus) - i(vsilicon_sum))
+echo "rdac2_silicon_ohm = $&rdac2_silicon_ohm"
+alter vsilicon_dac dc = $vrest
+alter vsilicon_sum dc = $vplus
+op
+set iplus = "$&i(vsilicon_sum)"
+alter vsilicon_sum dc = $vminus
+op
+let rdac2_output_silicon_ohm = 0.2 / (i(vsilicon_sum) - ($iplus))
+echo "rdac2_output_silicon_ohm = $&rdac2_output_silicon_ohm"
+alter vsilicon_sum dc = $vrest
 
 * Measure the resonator from x2n to iin, 0.1 V either way
 alter vhold_on dc = $vplus
