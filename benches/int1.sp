@@ -63,17 +63,24 @@ xdut iin idum dac vcm op on fbp fbn cmc cmc ib1 vdd vss rudel_int1
 .nodeset v(iin)={vcm} v(idum)={vcm} v(op)={vcm} v(on)={vcm}
 + v(r2p)={vcm} v(r2n)={vcm}
 + v(xdut.d1)={vcm} v(xdut.d2)={vcm} v(xdut.d3)={vcm}
-+ v(xdut.u1)={vcm} v(xdut.u2)={vcm} v(xdut.u3)={vcm} v(xdut.u4)={vcm}
-+ v(xdut.u5)={vcm} v(xdut.u6)={vcm} v(xdut.u7)={vcm} v(xdut.u8)={vcm}
-+ v(xdut.u9)={vcm} v(xdut.u10)={vcm} v(xdut.u11)={vcm} v(xdut.u12)={vcm}
-+ v(xdut.u13)={vcm} v(xdut.u14)={vcm} v(xdut.u15)={vcm}
++ v(xdut.u1)={vcm} v(xdut.u2)={vcm} v(xdut.u3)={vcm}
 
 .control
 set num_threads=1
-save v(iin) v(idum) v(op) v(on) v(fbp) v(fbn) v(ib1) i(vprobe_p) i(vprobe_n)
+save v(iin) v(idum) v(op) v(on) v(fbp) v(fbn) v(ib1) i(vprobe_p) i(vprobe_n) v(vcm) v(xdut.u1) v(xdut.u3) v(xdut.d2)
 
 * Check the operating point
+* Repeat the operating point once on a slower gmin ramp if an array node left
+* the rails: Newton does not converge from the seeds here, and dynamic gmin
+* stepping at ff_hot once landed in res_xhigh_po's false state, with the
+* dummy array's nodes at hundreds of volts.
 op
+let array_worst = abs(v(xdut.u1)-v(vcm)) + abs(v(xdut.u3)-v(vcm)) + abs(v(xdut.d2)-v(vcm))
+if array_worst > 2
+  echo "int1: the operating point left the rails, repeating it with gminfactor=3"
+  option gminfactor=3
+  op
+end
 let vin_offset = abs(v(iin)-v(idum))
 let vout_offset = abs(v(op)-v(on))
 let vout_cm = (v(op)+v(on))/2
@@ -89,6 +96,7 @@ end
 
 * Inject voltage
 ac dec 20 10k 2g
+set voltage_plot = $curplot
 let tv = -(v(op)-v(on))/(v(fbp)-v(fbn))
 let beta = (v(iin)-v(idum))/(v(fbp)-v(fbn))
 
@@ -102,8 +110,8 @@ let idiff = i(vprobe_n)-i(vprobe_p)
 let ti = -idiff/(idiff+2)
 
 * Divide the loop gain by the feedback ratio
-let loop = (ac1.tv*ti-1)/(ac1.tv+ti+2)
-let gain = db(loop/ac1.beta)
+let loop = ({$voltage_plot}.tv*ti-1)/({$voltage_plot}.tv+ti+2)
+let gain = db(loop/{$voltage_plot}.beta)
 let f = real(frequency)
 
 * Read the in-band gain at 50 kHz

@@ -245,7 +245,7 @@ C {devices/lab_pin.sym} 480 -170 0 1 {name=l159 sig_type=std_logic lab=fbn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -60 0 0 {name=CIP4 model=cap_mim_m3_1 W=24.85 L=24.85 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 480 -90 0 1 {name=l160 sig_type=std_logic lab=idum}
 C {devices/lab_pin.sym} 480 -30 0 1 {name=l161 sig_type=std_logic lab=fbp}
-T {DAC1 4 x 93.75 kOhm, dummy 16 units} -40 40 0 0 0.3 0.3 {}
+T {DAC1 4 x 93.75 kOhm, dummy 4 x 375 kOhm} -40 40 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 0 120 0 0 {name=RD1 L=29.7 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 90 0 1 {name=l162 sig_type=std_logic lab=dac}
 C {devices/lab_pin.sym} 0 150 0 1 {name=l163 sig_type=std_logic lab=d1}
@@ -263,68 +263,20 @@ C {sky130_fd_pr/res_xhigh_po_0p69.sym} 360 120 0 0 {name=RD4 L=29.7 model=res_xh
 C {devices/lab_pin.sym} 360 90 0 1 {name=l171 sig_type=std_logic lab=d3}
 C {devices/lab_pin.sym} 360 150 0 1 {name=l172 sig_type=std_logic lab=iin}
 C {devices/lab_pin.sym} 340 120 0 0 {name=l173 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 0 260 0 0 {name=RU1 L=29.7 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 0 260 0 0 {name=RU1 L=118.81 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 230 0 1 {name=l174 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 0 290 0 1 {name=l175 sig_type=std_logic lab=u1}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l176 sig_type=std_logic lab=vss}
-T {same unit as DAC1: 16 in series for 1.5 MOhm} 30 250 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 120 260 0 0 {name=RU2 L=29.7 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+T {serpentine of four 29.56 um fingers, L as extracted: 1.5 MOhm in four units, a quarter of the evaluations} 30 250 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 120 260 0 0 {name=RU2 L=118.81 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 120 230 0 1 {name=l177 sig_type=std_logic lab=u1}
 C {devices/lab_pin.sym} 120 290 0 1 {name=l178 sig_type=std_logic lab=u2}
 C {devices/lab_pin.sym} 100 260 0 0 {name=l179 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 240 260 0 0 {name=RU3 L=29.7 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 240 260 0 0 {name=RU3 L=118.81 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 240 230 0 1 {name=l180 sig_type=std_logic lab=u2}
 C {devices/lab_pin.sym} 240 290 0 1 {name=l181 sig_type=std_logic lab=u3}
 C {devices/lab_pin.sym} 220 260 0 0 {name=l182 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 360 260 0 0 {name=RU4 L=29.7 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 360 260 0 0 {name=RU4 L=118.81 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 360 230 0 1 {name=l183 sig_type=std_logic lab=u3}
-C {devices/lab_pin.sym} 360 290 0 1 {name=l184 sig_type=std_logic lab=u4}
+C {devices/lab_pin.sym} 360 290 0 1 {name=l184 sig_type=std_logic lab=idum}
 C {devices/lab_pin.sym} 340 260 0 0 {name=l185 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 480 260 0 0 {name=RU5 L=29.7 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 480 230 0 1 {name=l186 sig_type=std_logic lab=u4}
-C {devices/lab_pin.sym} 480 290 0 1 {name=l187 sig_type=std_logic lab=u5}
-C {devices/lab_pin.sym} 460 260 0 0 {name=l188 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 600 260 0 0 {name=RU6 L=29.7 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 230 0 1 {name=l189 sig_type=std_logic lab=u5}
-C {devices/lab_pin.sym} 600 290 0 1 {name=l190 sig_type=std_logic lab=u6}
-C {devices/lab_pin.sym} 580 260 0 0 {name=l191 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 720 260 0 0 {name=RU7 L=29.7 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 720 230 0 1 {name=l192 sig_type=std_logic lab=u6}
-C {devices/lab_pin.sym} 720 290 0 1 {name=l193 sig_type=std_logic lab=u7}
-C {devices/lab_pin.sym} 700 260 0 0 {name=l194 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 840 260 0 0 {name=RU8 L=29.7 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 840 230 0 1 {name=l195 sig_type=std_logic lab=u7}
-C {devices/lab_pin.sym} 840 290 0 1 {name=l196 sig_type=std_logic lab=u8}
-C {devices/lab_pin.sym} 820 260 0 0 {name=l197 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 0 380 0 0 {name=RU9 L=29.7 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 350 0 1 {name=l198 sig_type=std_logic lab=u8}
-C {devices/lab_pin.sym} 0 410 0 1 {name=l199 sig_type=std_logic lab=u9}
-C {devices/lab_pin.sym} -20 380 0 0 {name=l200 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 120 380 0 0 {name=RU10 L=29.7 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 120 350 0 1 {name=l201 sig_type=std_logic lab=u9}
-C {devices/lab_pin.sym} 120 410 0 1 {name=l202 sig_type=std_logic lab=u10}
-C {devices/lab_pin.sym} 100 380 0 0 {name=l203 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 240 380 0 0 {name=RU11 L=29.7 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 240 350 0 1 {name=l204 sig_type=std_logic lab=u10}
-C {devices/lab_pin.sym} 240 410 0 1 {name=l205 sig_type=std_logic lab=u11}
-C {devices/lab_pin.sym} 220 380 0 0 {name=l206 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 360 380 0 0 {name=RU12 L=29.7 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 360 350 0 1 {name=l207 sig_type=std_logic lab=u11}
-C {devices/lab_pin.sym} 360 410 0 1 {name=l208 sig_type=std_logic lab=u12}
-C {devices/lab_pin.sym} 340 380 0 0 {name=l209 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 480 380 0 0 {name=RU13 L=29.7 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 480 350 0 1 {name=l210 sig_type=std_logic lab=u12}
-C {devices/lab_pin.sym} 480 410 0 1 {name=l211 sig_type=std_logic lab=u13}
-C {devices/lab_pin.sym} 460 380 0 0 {name=l212 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 600 380 0 0 {name=RU14 L=29.7 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 350 0 1 {name=l213 sig_type=std_logic lab=u13}
-C {devices/lab_pin.sym} 600 410 0 1 {name=l214 sig_type=std_logic lab=u14}
-C {devices/lab_pin.sym} 580 380 0 0 {name=l215 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 720 380 0 0 {name=RU15 L=29.7 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 720 350 0 1 {name=l216 sig_type=std_logic lab=u14}
-C {devices/lab_pin.sym} 720 410 0 1 {name=l217 sig_type=std_logic lab=u15}
-C {devices/lab_pin.sym} 700 380 0 0 {name=l218 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 840 380 0 0 {name=RU16 L=29.7 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 840 350 0 1 {name=l219 sig_type=std_logic lab=u15}
-C {devices/lab_pin.sym} 840 410 0 1 {name=l220 sig_type=std_logic lab=idum}
-C {devices/lab_pin.sym} 820 380 0 0 {name=l221 sig_type=std_logic lab=vss}

@@ -133,6 +133,21 @@ Two LVS opens
   The pb riser stopped below the third mirror row's gate line, and a reference
   drain bar ended short of its second strip. Both were extended.
 
+Integrator bench's operating point in the false state
+  With the dummy array drawn as four serpentines of 375 kOhm in place of
+  sixteen straight units (a quarter of the evaluations of res_xhigh_po, whose
+  body is a behavioural source: the mod run at ss_cold went from 2.45 to 2.04
+  CPU-minutes), the ``int1`` bench's operating point at ff_hot put u1 to u3
+  at -489 to -1470 V. Newton does not converge from the bench's seeds, and
+  dynamic gmin stepping took one step into res_xhigh_po's false state. With
+  gmin factors of 2 to 20 the four serpentines fell into it in 0 of 36
+  operating points, the sixteen units in 1 of 36 and the serpentines turned end
+  to end in 3 of 36, so the length of the units does not keep the array out of
+  it; the path of the solver does. The bench now repeats its operating point
+  once with gminfactor=3 when an array node leaves the rails, which it does
+  at ff_hot (``signoff run signoff/rudel_int1.toml``: 59.1, 61.1 and
+  54.6 MHz).
+
 Layout of the comparator, the DAC driver and the bias
 ----------------------------------------------------
 

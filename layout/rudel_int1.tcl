@@ -621,15 +621,11 @@ for {set r 0} {$r < 2} {incr r} {
 }
 
 # DAC1 and dummy resistor array
-# One row of 22 units: a shorted dummy, DAC1 (four units), the dummy
-# array (sixteen units) and another shorted dummy.
+# One row of 22 fingers at the unit pitch: a shorted dummy, DAC1 (four
+# units), the dummy array (four serpentines of four fingers) and another
+# shorted dummy, in one guard ring.
 set res_x [expr {$sink_right + 1.55 + 13.28}]
 set res_y [expr {$y0 + 17.495}]
-set res_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0p69 \
-    l 29.7 nx 22 guard 1 viagl 100 viagr 100]
-setbox $res_x $res_y $res_x $res_y
-getcell $res_cell child 0 0
-identify rarray
 proc unit_x {k} {
     return [grid [expr {$::res_x + ($k - 10.5) * 1.17}]]
 }
@@ -637,7 +633,59 @@ set res_pad_low [expr {$res_y - 15.85}]
 set res_pad_high [expr {$res_y + 15.85}]
 set res_ring [expr {$res_x - 13.28}]
 
-# Join the units in series, alternating top and bottom
+# Place the straight units
+set res_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0p69 \
+    l 29.7 nx 5 guard 0]
+setbox [unit_x 2] $res_y [unit_x 2] $res_y
+getcell $res_cell child 0 0
+identify rarray
+set res_end [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0p69 \
+    l 29.7 nx 1 guard 0]
+setbox [unit_x 21] $res_y [unit_x 21] $res_y
+getcell $res_end child 0 0
+identify rend
+
+# Place the dummy serpentines
+# Four 29.56 um fingers extract as one unit of l = 118.81, which ngspice
+# reads as four 29.7 um units within 0.01 %. The generator puts both ends at
+# the bottom without mcon or metal1, and centres the cell on its outline, so
+# the cell sits 0.81 um low to bring the ends onto the bottom pads.
+set snake_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0p69 \
+    l 29.56 nx 4 snake 1 guard 0]
+for {set s 0} {$s < 4} {incr s} {
+    set first [expr {5 + 4 * $s}]
+    set x [grid [expr {([unit_x $first] + [unit_x [expr {$first + 3}]]) / 2.0}]]
+    setbox $x [expr {$res_y - 0.81}] $x [expr {$res_y - 0.81}]
+    getcell $snake_cell child 0 0
+    identify rsnake_$s
+    foreach k [list $first [expr {$first + 3}]] {
+        set x [unit_x $k]
+        rect mcon [expr {$x - 0.265}] [expr {$res_pad_low - 0.98}] \
+            [expr {$x + 0.265}] [expr {$res_pad_low + 0.98}]
+        rect m1 [expr {$x - 0.295}] [expr {$res_pad_low - 1.05}] \
+            [expr {$x + 0.295}] [expr {$res_pad_low + 1.05}]
+    }
+}
+
+# Guard ring
+# Metal1 runs on its sides only, as on the generator's own ring, so that the
+# DAC1 bridges see the same wiring above and below.
+set ring_left [expr {$res_x - 13.195}]
+set ring_right [expr {$res_x + 13.195}]
+set ring_bottom [expr {$res_y - 17.495}]
+set ring_top [expr {$res_y + 17.495}]
+tap_v p $ring_left $ring_bottom $ring_top
+tap_v p $ring_right $ring_bottom $ring_top
+foreach y [list $ring_bottom $ring_top] {
+    foreach layer {psd li} {
+        rect $layer [expr {$ring_left - 0.085}] [expr {$y - 0.085}] \
+            [expr {$ring_right + 0.085}] [expr {$y + 0.085}]
+    }
+    rect psc [expr {$ring_left + 0.35}] [expr {$y - 0.085}] \
+        [expr {$ring_right - 0.35}] [expr {$y + 0.085}]
+}
+
+# Join the units in series
 proc bridge {a b y name} {
     rect m1 [expr {[unit_x $a] - 0.295}] [expr {$y - 0.5}] [expr {[unit_x $b] + 0.295}] [expr {$y + 0.5}]
     label_at $name m1 [expr {([unit_x $a] + [unit_x $b]) / 2.0}] $y
@@ -645,9 +693,8 @@ proc bridge {a b y name} {
 bridge 1 2 $res_pad_high d1
 bridge 2 3 $res_pad_low d2
 bridge 3 4 $res_pad_high d3
-for {set j 1} {$j < 16} {incr j} {
-    set y [expr {$j % 2 ? $res_pad_high : $res_pad_low}]
-    bridge [expr {4 + $j}] [expr {5 + $j}] $y u$j
+for {set j 1} {$j < 4} {incr j} {
+    bridge [expr {4 + 4 * $j}] [expr {5 + 4 * $j}] $res_pad_low u$j
 }
 foreach y [list $res_pad_low $res_pad_high] {
     rect m1 $res_ring [expr {$y - 0.5}] [expr {[unit_x 0] + 0.295}] [expr {$y + 0.5}]
