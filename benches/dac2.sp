@@ -50,10 +50,7 @@ vvp nvp 0 {vcm}
 
 .nodeset v(xdut.tp1)={vcm} v(xdut.tpm)={vcm} v(xdut.tp2)={vcm} v(xdut.tn1)={vcm}
 + v(xdut.tnm)={vcm} v(xdut.tn2)={vcm} v(xdut.r2p)={vcm} v(xdut.r2n)={vcm}
-+ v(xdut.sn1)={vcm} v(xdut.sn2)={vcm} v(xdut.sn3)={vcm} v(xdut.sn4)={vcm} v(xdut.snm)={vcm} v(xdut.snv)={vcm}
-+ v(xdut.sn5)={vcm} v(xdut.sn6)={vcm} v(xdut.sn7)={vcm} v(xdut.sn8)={vcm}
-+ v(xdut.sp1)={vcm} v(xdut.sp2)={vcm} v(xdut.sp3)={vcm} v(xdut.sp4)={vcm} v(xdut.spm)={vcm} v(xdut.spv)={vcm}
-+ v(xdut.sp5)={vcm} v(xdut.sp6)={vcm} v(xdut.sp7)={vcm} v(xdut.sp8)={vcm}
++ v(xdut.snm)={vcm} v(xdut.spm)={vcm}
 .control
 set num_threads=1
 save i(vsum) i(vvp)

@@ -35,7 +35,4 @@ lhold_n on xp 1e6
 .nodeset v(op)={vcm} v(on)={vcm} v(xdut.vgp)={vcm} v(xdut.vgn)={vcm}
 
 * Seed the resonator arms near vcm, away from res_xhigh_po's false operating points
-.nodeset v(xdut.sn1)={vcm} v(xdut.sn2)={vcm} v(xdut.sn3)={vcm} v(xdut.sn4)={vcm} v(xdut.snm)={vcm} v(xdut.snv)={vcm}
-+ v(xdut.sn5)={vcm} v(xdut.sn6)={vcm} v(xdut.sn7)={vcm} v(xdut.sn8)={vcm}
-+ v(xdut.sp1)={vcm} v(xdut.sp2)={vcm} v(xdut.sp3)={vcm} v(xdut.sp4)={vcm} v(xdut.spm)={vcm} v(xdut.spv)={vcm}
-+ v(xdut.sp5)={vcm} v(xdut.sp6)={vcm} v(xdut.sp7)={vcm} v(xdut.sp8)={vcm}
+.nodeset v(xdut.snm)={vcm} v(xdut.spm)={vcm}

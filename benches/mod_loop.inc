@@ -38,19 +38,11 @@ xdecimatorb doutb vdd vss decimator_input
 
 * seed the resistor arrays near vcm, away from res_xhigh_po's false operating points
 .nodeset v(xdut.xint1.d1)={vcm} v(xdut.xint1.d2)={vcm} v(xdut.xint1.d3)={vcm}
-+ v(xdut.xint1.u1)={vcm} v(xdut.xint1.u2)={vcm} v(xdut.xint1.u3)={vcm} v(xdut.xint1.u4)={vcm}
-+ v(xdut.xint1.u5)={vcm} v(xdut.xint1.u6)={vcm} v(xdut.xint1.u7)={vcm} v(xdut.xint1.u8)={vcm}
-+ v(xdut.xint1.u9)={vcm} v(xdut.xint1.u10)={vcm} v(xdut.xint1.u11)={vcm} v(xdut.xint1.u12)={vcm}
-+ v(xdut.xint1.u13)={vcm} v(xdut.xint1.u14)={vcm} v(xdut.xint1.u15)={vcm}
++ v(xdut.xint1.u1)={vcm} v(xdut.xint1.u2)={vcm} v(xdut.xint1.u3)={vcm}
 + v(xdut.xint2.r2p)={vcm} v(xdut.xint2.r2n)={vcm} v(xdut.xint2.vgp)={vcm} v(xdut.xint2.vgn)={vcm}
 + v(xdut.xint2.tp1)={vcm} v(xdut.xint2.tpm)={vcm} v(xdut.xint2.tp2)={vcm}
 + v(xdut.xint2.tn1)={vcm} v(xdut.xint2.tnm)={vcm} v(xdut.xint2.tn2)={vcm}
-+ v(xdut.xint2.sn1)={vcm} v(xdut.xint2.sn2)={vcm} v(xdut.xint2.sn3)={vcm} v(xdut.xint2.sn4)={vcm}
-+ v(xdut.xint2.sn5)={vcm} v(xdut.xint2.sn6)={vcm} v(xdut.xint2.sn7)={vcm} v(xdut.xint2.sn8)={vcm}
-+ v(xdut.xint2.snm)={vcm} v(xdut.xint2.snv)={vcm}
-+ v(xdut.xint2.sp1)={vcm} v(xdut.xint2.sp2)={vcm} v(xdut.xint2.sp3)={vcm} v(xdut.xint2.sp4)={vcm}
-+ v(xdut.xint2.sp5)={vcm} v(xdut.xint2.sp6)={vcm} v(xdut.xint2.sp7)={vcm} v(xdut.xint2.sp8)={vcm}
-+ v(xdut.xint2.spm)={vcm} v(xdut.xint2.spv)={vcm}
++ v(xdut.xint2.snm)={vcm} v(xdut.xint2.spm)={vcm}
 
 * defined start: inputs and integrators at vcm, latch set
 .ic v(iin)={vcm} v(idum)={vcm} v(xdut.x1p)={vcm} v(xdut.x1n)={vcm}

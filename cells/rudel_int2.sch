@@ -33,7 +33,7 @@ T {5 uA nominal, 1 unit} 170 1210 0 0 0.2 0.2 {}
 T {5 uA nominal, 1 unit} 970 1210 0 0 0.2 0.2 {}
 T {senses op} 1770 1210 0 0 0.2 0.2 {}
 T {reference side into cmc} 2570 1210 0 0 0.2 0.2 {}
-T {degeneration 50k, linear over +-0.25 V} 3370 1210 0 0 0.2 0.2 {}
+T {degeneration 50k, linear over +-0.25 V: a res_high_po unit as R2's, since a short res_xhigh_po unit costs ngspice about five transistors and turns negative at only 125 V} 3370 1210 0 0 0.2 0.2 {}
 T {5 uA nominal, 1 unit} 170 1430 0 0 0.2 0.2 {}
 T {5 uA nominal, 1 unit} 970 1430 0 0 0.2 0.2 {}
 T {senses on} 1770 1430 0 0 0.2 0.2 {}
@@ -58,28 +58,15 @@ T {second unit, as R10} 1770 2310 0 0 0.2 0.2 {}
 T {T shunt, as R11} 2570 2310 0 0 0.2 0.2 {}
 T {T arm Rb = 2 units} 3370 2310 0 0 0.2 0.2 {}
 T {second unit} 170 2530 0 0 0.2 0.2 {}
-T {Wire loads} 40 2680 0 0 0.5 0.5 {}
-T {route to the comparator} 170 2750 0 0 0.2 0.2 {}
-T {route to the comparator} 970 2750 0 0 0.2 0.2 {}
-T {route from int1} 1770 2750 0 0 0.2 0.2 {}
-T {route from int1} 2570 2750 0 0 0.2 0.2 {}
-T {route from the DAC driver} 3370 2750 0 0 0.2 0.2 {}
-T {route from the DAC driver} 170 2970 0 0 0.2 0.2 {}
-T {summing node} 970 2970 0 0 0.2 0.2 {}
-T {summing node} 1770 2970 0 0 0.2 0.2 {}
 T {Resonator into the first integrator} 40 3820 0 0 0.5 0.5 {}
 T {on feeds iin and op feeds idum, so x2 > 0 draws charge from x1: a resonator, not positive feedback} 40 3880 0 0 0.3 0.3 {}
-T {2 MOhm units of 0p35 x 271.2 um, the same unit in every arm so that the T ratio tracks} 40 3920 0 0 0.3 0.3 {}
-T {x2 arm from on, 5 units: 10M, so the T loads OTA2 with only 11.7 MOhm} 170 3990 0 0 0.2 0.2 {}
-T {second unit} 970 3990 0 0 0.2 0.2 {}
-T {shunt 4.76M to vcm, a 3.76M unit and two in parallel: Reff = 10M + 10M + 10M x 10M/4.76M = 41 MOhm, g = 6.2e-4} 170 4210 0 0 0.2 0.2 {}
-T {arm into iin, 5 units: 4kT/R of 11.7 MOhm, 11 pA a side} 970 4210 0 0 0.2 0.2 {}
-T {second unit} 1770 4210 0 0 0.2 0.2 {}
-T {x2 arm from op, as R19 to R23} 970 4430 0 0 0.2 0.2 {}
+T {one 0p35 serpentine unit a branch, 64.38 um fingers, each at tt the resistance of the chain of 271.2 um units that it replaces: 26 units cost most of a mod run's evaluations, 6 do not} 40 3920 0 0 0.3 0.3 {}
+T {x2 arm from on, 10M in 21 fingers (five 271.2 um units within 0.01 %), so the T loads OTA2 with only 11.7 MOhm} 170 3990 0 0 0.2 0.2 {}
+T {shunt 4.76M to vcm in 10 fingers (510 um and two 271.2 um units in parallel within 0.1 %): Reff = 10M + 10M + 10M x 10M/4.76M = 41 MOhm, g = 6.2e-4} 170 4210 0 0 0.2 0.2 {}
+T {arm into iin, 10M as R19: 4kT/R of 11.7 MOhm, 11 pA a side} 970 4210 0 0 0.2 0.2 {}
+T {x2 arm from op, as R19} 970 4430 0 0 0.2 0.2 {}
 T {shunt, as R24} 970 4650 0 0 0.2 0.2 {}
-T {arm into idum, as R25 to R29} 1770 4650 0 0 0.2 0.2 {}
-T {route to int1 iin} 1770 4870 0 0 0.2 0.2 {}
-T {route to int1 idum} 2570 4870 0 0 0.2 0.2 {}
+T {arm into idum, as R25} 1770 4650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 150 0 0 {name=M1 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 120 0 0 {name=l1 sig_type=std_logic lab=nb1}
 C {devices/lab_pin.sym} 80 150 0 1 {name=l2 sig_type=std_logic lab=vbn}
@@ -203,7 +190,7 @@ C {devices/lab_pin.sym} 2520 1280 0 0 {name=l95 sig_type=std_logic lab=cmc}
 C {devices/lab_pin.sym} 2480 1250 0 1 {name=l96 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 2520 1220 0 0 {name=l97 sig_type=std_logic lab=sa2}
 C {devices/lab_pin.sym} 2520 1250 0 0 {name=l98 sig_type=std_logic lab=sa2}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 3300 1250 0 0 {name=R3 L=15.85 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3300 1250 0 0 {name=R3 L=49.27 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3300 1220 0 0 {name=l99 sig_type=std_logic lab=sa1}
 C {devices/lab_pin.sym} 3300 1280 0 0 {name=l100 sig_type=std_logic lab=sa2}
 C {devices/lab_pin.sym} 3280 1250 0 1 {name=l101 sig_type=std_logic lab=vss}
@@ -227,7 +214,7 @@ C {devices/lab_pin.sym} 2520 1500 0 0 {name=l114 sig_type=std_logic lab=cmc}
 C {devices/lab_pin.sym} 2480 1470 0 1 {name=l115 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 2520 1440 0 0 {name=l116 sig_type=std_logic lab=sb2}
 C {devices/lab_pin.sym} 2520 1470 0 0 {name=l117 sig_type=std_logic lab=sb2}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 3300 1470 0 0 {name=R4 L=15.85 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3300 1470 0 0 {name=R4 L=49.27 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3300 1440 0 0 {name=l118 sig_type=std_logic lab=sb1}
 C {devices/lab_pin.sym} 3300 1500 0 0 {name=l119 sig_type=std_logic lab=sb2}
 C {devices/lab_pin.sym} 3280 1470 0 1 {name=l120 sig_type=std_logic lab=vss}
@@ -303,30 +290,6 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 100 2570 0 0 {name=R18 L=49.27 model=res_h
 C {devices/lab_pin.sym} 100 2540 0 0 {name=l172 sig_type=std_logic lab=tn2}
 C {devices/lab_pin.sym} 100 2600 0 0 {name=l173 sig_type=std_logic lab=vgn}
 C {devices/lab_pin.sym} 80 2570 0 1 {name=l174 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 100 2790 0 0 {name=C_wop m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 100 2760 0 0 {name=l175 sig_type=std_logic lab=op}
-C {devices/lab_pin.sym} 100 2820 0 0 {name=l176 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 900 2790 0 0 {name=C_won m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 900 2760 0 0 {name=l177 sig_type=std_logic lab=on}
-C {devices/lab_pin.sym} 900 2820 0 0 {name=l178 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1700 2790 0 0 {name=C_wxp m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1700 2760 0 0 {name=l179 sig_type=std_logic lab=xp}
-C {devices/lab_pin.sym} 1700 2820 0 0 {name=l180 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2500 2790 0 0 {name=C_wxn m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2500 2760 0 0 {name=l181 sig_type=std_logic lab=xn}
-C {devices/lab_pin.sym} 2500 2820 0 0 {name=l182 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 3300 2790 0 0 {name=C_wdac m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3300 2760 0 0 {name=l183 sig_type=std_logic lab=dac}
-C {devices/lab_pin.sym} 3300 2820 0 0 {name=l184 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 100 3010 0 0 {name=C_wdacb m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 100 2980 0 0 {name=l185 sig_type=std_logic lab=dacb}
-C {devices/lab_pin.sym} 100 3040 0 0 {name=l186 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 900 3010 0 0 {name=C_wvgp m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 900 2980 0 0 {name=l187 sig_type=std_logic lab=vgp}
-C {devices/lab_pin.sym} 900 3040 0 0 {name=l188 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1700 3010 0 0 {name=C_wvgn m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1700 2980 0 0 {name=l189 sig_type=std_logic lab=vgn}
-C {devices/lab_pin.sym} 1700 3040 0 0 {name=l190 sig_type=std_logic lab=vss}
 C {devices/ipin.sym} 100 3230 0 0 {name=p191 lab=xp}
 C {devices/ipin.sym} 900 3230 0 0 {name=p192 lab=xn}
 C {devices/ipin.sym} 1700 3230 0 0 {name=p193 lab=dac}
@@ -341,120 +304,32 @@ C {devices/ipin.sym} 100 3670 0 0 {name=p201 lab=cmg}
 C {devices/ipin.sym} 900 3670 0 0 {name=p202 lab=ib2}
 C {devices/iopin.sym} 1700 3670 0 0 {name=p203 lab=vdd}
 C {devices/iopin.sym} 2500 3670 0 0 {name=p204 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 4030 0 0 {name=R19 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 4030 0 0 {name=R19 L=1355.78 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 4000 0 0 {name=l205 sig_type=std_logic lab=on}
-C {devices/lab_pin.sym} 100 4060 0 0 {name=l206 sig_type=std_logic lab=sn1}
+C {devices/lab_pin.sym} 100 4060 0 0 {name=l206 sig_type=std_logic lab=snm}
 C {devices/lab_pin.sym} 80 4030 0 1 {name=l207 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 4030 0 0 {name=R20 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 900 4000 0 0 {name=l208 sig_type=std_logic lab=sn1}
-C {devices/lab_pin.sym} 900 4060 0 0 {name=l209 sig_type=std_logic lab=sn2}
-C {devices/lab_pin.sym} 880 4030 0 1 {name=l210 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1700 4030 0 0 {name=R21 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1700 4000 0 0 {name=l211 sig_type=std_logic lab=sn2}
-C {devices/lab_pin.sym} 1700 4060 0 0 {name=l212 sig_type=std_logic lab=sn3}
-C {devices/lab_pin.sym} 1680 4030 0 1 {name=l213 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2500 4030 0 0 {name=R22 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2500 4000 0 0 {name=l214 sig_type=std_logic lab=sn3}
-C {devices/lab_pin.sym} 2500 4060 0 0 {name=l215 sig_type=std_logic lab=sn4}
-C {devices/lab_pin.sym} 2480 4030 0 1 {name=l216 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3300 4030 0 0 {name=R23 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3300 4000 0 0 {name=l217 sig_type=std_logic lab=sn4}
-C {devices/lab_pin.sym} 3300 4060 0 0 {name=l218 sig_type=std_logic lab=snm}
-C {devices/lab_pin.sym} 3280 4030 0 1 {name=l219 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 4250 0 0 {name=R24 L=510 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 4250 0 0 {name=R24 L=646.17 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 4220 0 0 {name=l220 sig_type=std_logic lab=snm}
-C {devices/lab_pin.sym} 100 4280 0 0 {name=l221 sig_type=std_logic lab=snv}
+C {devices/lab_pin.sym} 100 4280 0 0 {name=l221 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 80 4250 0 1 {name=l222 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 4250 0 0 {name=R25 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 4250 0 0 {name=R25 L=1355.78 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 4220 0 0 {name=l223 sig_type=std_logic lab=snm}
-C {devices/lab_pin.sym} 900 4280 0 0 {name=l224 sig_type=std_logic lab=sn5}
+C {devices/lab_pin.sym} 900 4280 0 0 {name=l224 sig_type=std_logic lab=res_iin}
 C {devices/lab_pin.sym} 880 4250 0 1 {name=l225 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1700 4250 0 0 {name=R26 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1700 4220 0 0 {name=l226 sig_type=std_logic lab=sn5}
-C {devices/lab_pin.sym} 1700 4280 0 0 {name=l227 sig_type=std_logic lab=sn6}
-C {devices/lab_pin.sym} 1680 4250 0 1 {name=l228 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2500 4250 0 0 {name=R27 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2500 4220 0 0 {name=l229 sig_type=std_logic lab=sn6}
-C {devices/lab_pin.sym} 2500 4280 0 0 {name=l230 sig_type=std_logic lab=sn7}
-C {devices/lab_pin.sym} 2480 4250 0 1 {name=l231 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3300 4250 0 0 {name=R28 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3300 4220 0 0 {name=l232 sig_type=std_logic lab=sn7}
-C {devices/lab_pin.sym} 3300 4280 0 0 {name=l233 sig_type=std_logic lab=sn8}
-C {devices/lab_pin.sym} 3280 4250 0 1 {name=l234 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 4470 0 0 {name=R29 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 100 4440 0 0 {name=l235 sig_type=std_logic lab=sn8}
-C {devices/lab_pin.sym} 100 4500 0 0 {name=l236 sig_type=std_logic lab=res_iin}
-C {devices/lab_pin.sym} 80 4470 0 1 {name=l237 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 4470 0 0 {name=R30 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 4470 0 0 {name=R30 L=1355.78 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 4440 0 0 {name=l238 sig_type=std_logic lab=op}
-C {devices/lab_pin.sym} 900 4500 0 0 {name=l239 sig_type=std_logic lab=sp1}
+C {devices/lab_pin.sym} 900 4500 0 0 {name=l239 sig_type=std_logic lab=spm}
 C {devices/lab_pin.sym} 880 4470 0 1 {name=l240 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1700 4470 0 0 {name=R31 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1700 4440 0 0 {name=l241 sig_type=std_logic lab=sp1}
-C {devices/lab_pin.sym} 1700 4500 0 0 {name=l242 sig_type=std_logic lab=sp2}
-C {devices/lab_pin.sym} 1680 4470 0 1 {name=l243 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2500 4470 0 0 {name=R32 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2500 4440 0 0 {name=l244 sig_type=std_logic lab=sp2}
-C {devices/lab_pin.sym} 2500 4500 0 0 {name=l245 sig_type=std_logic lab=sp3}
-C {devices/lab_pin.sym} 2480 4470 0 1 {name=l246 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3300 4470 0 0 {name=R33 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3300 4440 0 0 {name=l247 sig_type=std_logic lab=sp3}
-C {devices/lab_pin.sym} 3300 4500 0 0 {name=l248 sig_type=std_logic lab=sp4}
-C {devices/lab_pin.sym} 3280 4470 0 1 {name=l249 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 4690 0 0 {name=R34 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 100 4660 0 0 {name=l250 sig_type=std_logic lab=sp4}
-C {devices/lab_pin.sym} 100 4720 0 0 {name=l251 sig_type=std_logic lab=spm}
-C {devices/lab_pin.sym} 80 4690 0 1 {name=l252 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 4690 0 0 {name=R35 L=510 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 4690 0 0 {name=R35 L=646.17 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 4660 0 0 {name=l253 sig_type=std_logic lab=spm}
-C {devices/lab_pin.sym} 900 4720 0 0 {name=l254 sig_type=std_logic lab=spv}
+C {devices/lab_pin.sym} 900 4720 0 0 {name=l254 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 880 4690 0 1 {name=l255 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1700 4690 0 0 {name=R36 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1700 4690 0 0 {name=R36 L=1355.78 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1700 4660 0 0 {name=l256 sig_type=std_logic lab=spm}
-C {devices/lab_pin.sym} 1700 4720 0 0 {name=l257 sig_type=std_logic lab=sp5}
+C {devices/lab_pin.sym} 1700 4720 0 0 {name=l257 sig_type=std_logic lab=res_idum}
 C {devices/lab_pin.sym} 1680 4690 0 1 {name=l258 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2500 4690 0 0 {name=R37 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2500 4660 0 0 {name=l259 sig_type=std_logic lab=sp5}
-C {devices/lab_pin.sym} 2500 4720 0 0 {name=l260 sig_type=std_logic lab=sp6}
-C {devices/lab_pin.sym} 2480 4690 0 1 {name=l261 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3300 4690 0 0 {name=R38 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3300 4660 0 0 {name=l262 sig_type=std_logic lab=sp6}
-C {devices/lab_pin.sym} 3300 4720 0 0 {name=l263 sig_type=std_logic lab=sp7}
-C {devices/lab_pin.sym} 3280 4690 0 1 {name=l264 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 4910 0 0 {name=R39 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 100 4880 0 0 {name=l265 sig_type=std_logic lab=sp7}
-C {devices/lab_pin.sym} 100 4940 0 0 {name=l266 sig_type=std_logic lab=sp8}
-C {devices/lab_pin.sym} 80 4910 0 1 {name=l267 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 4910 0 0 {name=R40 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 900 4880 0 0 {name=l268 sig_type=std_logic lab=sp8}
-C {devices/lab_pin.sym} 900 4940 0 0 {name=l269 sig_type=std_logic lab=res_idum}
-C {devices/lab_pin.sym} 880 4910 0 1 {name=l270 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1700 4910 0 0 {name=C_wrin m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1700 4880 0 0 {name=l271 sig_type=std_logic lab=res_iin}
-C {devices/lab_pin.sym} 1700 4940 0 0 {name=l272 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2500 4910 0 0 {name=C_wrdum m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2500 4880 0 0 {name=l273 sig_type=std_logic lab=res_idum}
-C {devices/lab_pin.sym} 2500 4940 0 0 {name=l274 sig_type=std_logic lab=vss}
 C {devices/iopin.sym} 3300 4910 0 0 {name=p275 lab=res_iin}
 C {devices/iopin.sym} 100 5130 0 0 {name=p276 lab=res_idum}
-T {shunt of the iin T-network, parallel pair} 170 5310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 5350 0 0 {name=R41 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 100 5320 0 0 {name=l277 sig_type=std_logic lab=snv}
-C {devices/lab_pin.sym} 100 5380 0 0 {name=l278 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 80 5350 0 1 {name=l279 sig_type=std_logic lab=vss}
-T {shunt of the idum T-network, parallel pair} 1770 5310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1700 5350 0 0 {name=R42 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1700 5320 0 0 {name=l280 sig_type=std_logic lab=spv}
-C {devices/lab_pin.sym} 1700 5380 0 0 {name=l281 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 1680 5350 0 1 {name=l282 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 5350 0 0 {name=R43 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 900 5320 0 0 {name=l283 sig_type=std_logic lab=snv}
-C {devices/lab_pin.sym} 900 5380 0 0 {name=l284 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 880 5350 0 1 {name=l285 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2500 5350 0 0 {name=R44 L=271.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2500 5320 0 0 {name=l286 sig_type=std_logic lab=spv}
-C {devices/lab_pin.sym} 2500 5380 0 0 {name=l287 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 2480 5350 0 1 {name=l288 sig_type=std_logic lab=vss}
 T {first shunt of the dac T, 17k res_high_po at tp1: DAC2 becomes a double T whose value goes as the xhigh arms to about the power 1.45} 170 5530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 100 5570 0 0 {name=R45 L=72.6 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 5540 0 0 {name=l289 sig_type=std_logic lab=tp1}

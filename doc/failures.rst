@@ -200,6 +200,41 @@ Bias resistor end off the guard ring
   The generator's guard ring has metal1 on its sides only, so R1's far end,
   drawn to the ring's top, was open in LVS. It now reaches the ring's side.
 
+Layout of the second integrator
+-------------------------------
+
+Figures in this section are from ``signoff run signoff/rudel_int2.toml`` and
+``signoff sim`` runs of the benches named while the layout script was written.
+
+Even-finger serpentines placed high
+  The generator centres a cell on its outline, and a serpentine with both ends
+  at the bottom has a lopsided outline, so those units sat 1.34 um above their
+  pads. They are now placed 1.34 um lower.
+
+Off-grid vias on the resistor pads
+  The kit's resistor pads are centred half a grid step off (l/2 + 0.9975 um),
+  and vias placed there made Magic's GDS output report problems with the cut
+  generation. Every via position is now snapped to the grid.
+
+Capacitor plate labels not seen by LVS
+  The labels of the C2 bottom plates sat on shapes inside the generated cell,
+  and LVS needs a shape drawn in the top cell. A small metal3 patch on each
+  plate now carries its label.
+
+Planted DAC2 fault crashed instead of failing
+  With R3 and R4 in res_high_po, the model's noise parameter deck diverged to
+  NaN at ss_cold on the patched copy: source stepping lost OTA2's bias, and a
+  crash is not a catch. The deck now seeds OTA2's bias and folding nodes,
+  which leaves the unpatched figures unchanged.
+
+OTA2's crossing halved when drawn
+  The int2 bench's crossing fell from about 340 to 178, 185 and 156 MHz at
+  tt, ss_cold and ff_hot with the extraction, and loop2_pm moved from 66.7,
+  67.4 and 68.3 to 68.5, 68.2 and 71.0 degrees. About 33 fF of Magic's MIM
+  fringe from each summing node to its C2 plate and 18 fF more on the outputs
+  account for it. DAC2's delay rose from 0.24 to 0.44 ns at tt (0.56 ns at
+  ss_cold) with 19 fF on each of the tpm and tnm routes, inside its 1 ns.
+
 Benches
 -------
 

@@ -79,6 +79,12 @@ rstand_res_idum idum vcm 10meg
 .include ../int1_nodesets.inc
 .nodeset v(iin)={vcm} v(idum)={vcm} v(op)={vcm} v(on)={vcm} v(op2)={vcm} v(on2)={vcm}
 
+* Seed the second integrator's bias and folding nodes
+* Source stepping alone lost OTA2's bias to a diverging solution at ss_cold
+* once DAC2's shunts doubled, with the CMFB resistors in res_high_po.
+.nodeset v(xnext.vbn)=0.65 v(xnext.vcp)=0.7 v(xnext.vbp)={vdd-0.7}
++ v(xnext.fn)=0.15 v(xnext.fp)=0.15 v(xnext.tail)={vdd-0.4}
+
 .control
 set num_threads=1
 save v(iin) v(idum) v(op) v(on) v(dac) v(vcm_dut) i(vdac) i(vmeter_vcm)
