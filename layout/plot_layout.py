@@ -52,8 +52,9 @@ def plot(png, caption, gds_files):
     # Name each cell below it and the run above the sheet
     height = max(box.height() * 0.025, 3.0)
     caption_index = layout.layer(*CAPTION_LAYER)
-    for name, x in captions:
-        text = db.DText(name, x, box.bottom - height * 1.6)
+    # Alternate two caption lines, so that the names of narrow cells clear each other
+    for index, (name, x) in enumerate(captions):
+        text = db.DText(name, x, box.bottom - height * (1.6 + 1.4 * (index % 2)))
         text.size = height
         sheet.shapes(caption_index).insert(text)
     title = db.DText(caption, box.left, box.top + height * 0.8)
@@ -83,7 +84,7 @@ def plot(png, caption, gds_files):
     view.max_hier()
 
     # Fit the sheet and its captions with a small margin
-    frame = db.DBox(box.left, box.bottom - height * 2.5, box.right, box.top + height * 2.5)
+    frame = db.DBox(box.left, box.bottom - height * 4.0, box.right, box.top + height * 2.5)
     view.zoom_box(frame.enlarged(box.width() * 0.02, box.height() * 0.02))
     width = 1400
     view.save_image(png, width, int(width * frame.height() / frame.width()))
