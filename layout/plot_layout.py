@@ -84,7 +84,8 @@ def plot(png, caption, gds_files):
     view.max_hier()
 
     # Fit the sheet and its captions with a small margin
-    frame = db.DBox(box.left, box.bottom - height * 4.0, box.right, box.top + height * 2.5)
+    right = max([box.right] + [x + len(name) * height * 0.7 for name, x in captions])
+    frame = db.DBox(box.left, box.bottom - height * 4.0, right, box.top + height * 2.5)
     view.zoom_box(frame.enlarged(box.width() * 0.02, box.height() * 0.02))
     width = 1400
     view.save_image(png, width, int(width * frame.height() / frame.width()))
