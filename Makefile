@@ -46,7 +46,7 @@ test: netlist layout extract model
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory -j $(words $(CONFIGS)) $(CONFIGS:%=signoff-%)
 
-signoff-%:
+$(CONFIGS:%=signoff-%): signoff-%:
 	set -o pipefail; signoff run signoff/$*.toml 2>&1 | sed -u 's/^/$*: /'
 
 # Run the block benches at the crossings of the specification's ranges, and
