@@ -1,4 +1,4 @@
-First integrator input noise
+Modulator input noise
 .option num_threads=1
 
 * Power the cells from the bias
@@ -39,18 +39,23 @@ vmeter_vcm vcm vcm_dut 0
 
 xdut iin idum dac vcm_dut op on op on cmc cmc ib1 vdd vss rudel_int1
 
-* Load with the second integrator
+* Follow with the second integrator, whose output x2 is read
 * Its summing nodes are inside the cell, so its DC loop closes from each
 * output back through its DAC2 network, and its DAC ports sit at vcm in AC.
-xnext op on dac2 dacb2 vcm op2 on2 op2 on2 cmc2 cmc2 ib2 res_iin res_idum vdd vss rudel_int2
-rdac2 vcm dac2 2k
-rdacb2 vcm dacb2 2k
+* vstep_dac2 and vstep_dacb2 step DAC2 while its arms are measured.
+xnext op on dac2_pin dacb2_pin vcm op2 on2 op2 on2 cmc2 cmc2 ib2 res_iin res_idum vdd vss rudel_int2
+vstep_dac2 vcm nstep_dac2 dc 0
+rdac2 nstep_dac2 dac2 2k
+vstep_dacb2 vcm nstep_dacb2 dc 0
+rdacb2 nstep_dacb2 dacb2 2k
+vmeter_dac2 dac2 dac2_pin 0
+vmeter_dacb2 dacb2 dacb2_pin 0
 lhold2_n on2 dac2 1e15
 lhold2_p op2 dacb2 1e15
 
 * End the resonator at vcm through meters
 * Like DAC1's, its loop through both integrators stays open here. Closed, it
-* holds x1 near zero below its resonance, and x1 no longer measures the input.
+* holds x1 and x2 near zero below its resonance, and neither measures the input.
 vmeter_res_iin res_iin vcm 0
 vmeter_res_idum res_idum vcm 0
 
@@ -65,6 +70,23 @@ rstand_dum nstand_dum 0 1.5meg
 vstand_dum nstand_dum 0 0
 fstand_dum vcm_dut idum vstand_dum 1
 
+* Add the thermal noise of DAC2's res_xhigh_po arms
+* Each T of DAC2 starts with two equal res_xhigh_po units, from the DAC port
+* to tp1 (tn1) and from there to tpm (tnm). The first is measured below from
+* the current at the port, and both get a stand-in of that value.
+rstand_dac2_1 nstand_dac2_1 0 50k
+vstand_dac2_1 nstand_dac2_1 0 0
+fstand_dac2_1 dac2_pin xnext.tp1 vstand_dac2_1 1
+rstand_dac2_2 nstand_dac2_2 0 50k
+vstand_dac2_2 nstand_dac2_2 0 0
+fstand_dac2_2 xnext.tp1 xnext.tpm vstand_dac2_2 1
+rstand_dacb2_1 nstand_dacb2_1 0 50k
+vstand_dacb2_1 nstand_dacb2_1 0 0
+fstand_dacb2_1 dacb2_pin xnext.tn1 vstand_dacb2_1 1
+rstand_dacb2_2 nstand_dacb2_2 0 50k
+vstand_dacb2_2 nstand_dacb2_2 0 0
+fstand_dacb2_2 xnext.tn1 xnext.tnm vstand_dacb2_2 1
+
 * Load each input with its resonator T-network
 * A linear resistor of the T-network's output resistance with x2 held (the
 * input arm plus the x2 arm parallel to the shunt), measured below, gives
@@ -78,14 +100,26 @@ rstand_res_idum idum vcm 10meg
 .control
 set num_threads=1
 save v(iin) v(idum) v(op) v(on) v(dac) v(vcm_dut) i(vdac) i(vmeter_vcm)
-save i(vmeter_res_iin) i(vmeter_res_idum)
+save i(vmeter_res_iin) i(vmeter_res_idum) i(vmeter_dac2) i(vmeter_dacb2)
+save v(dac2_pin) v(dacb2_pin) v(xnext.tp1) v(xnext.tn1)
 
-* Measure both arrays with 0.1 V across them, and step the resonator's ends
+* Measure both arrays with 0.1 V across them, and step the ends of the
+* resonator and of DAC2
 alter @vcal_p[dc]=0.1
 alter @vcal_n[dc]=0.1
 alter @vmeter_res_iin[dc]=0.1
 alter @vmeter_res_idum[dc]=0.1
+alter @vstep_dac2[dc]=0.1
+alter @vstep_dacb2[dc]=-0.1
 op
+let vdac2_cal = v(dac2_pin) - v(xnext.tp1)
+let idac2_cal = i(vmeter_dac2)
+let vdacb2_cal = v(dacb2_pin) - v(xnext.tn1)
+let idacb2_cal = i(vmeter_dacb2)
+set vdac2_cal = $&vdac2_cal
+set idac2_cal = $&idac2_cal
+set vdacb2_cal = $&vdacb2_cal
+set idacb2_cal = $&idacb2_cal
 let rdac_meas = (v(dac)-v(iin))/(-i(vdac))
 let rdum_meas = (v(vcm_dut)-v(idum))/i(vmeter_vcm)
 if rdac_meas < 100k or rdac_meas > 1meg or rdum_meas < 400k or rdum_meas > 4meg
@@ -104,6 +138,8 @@ alter @vcal_p[dc]=0
 alter @vcal_n[dc]=0
 alter @vmeter_res_iin[dc]=0
 alter @vmeter_res_idum[dc]=0
+alter @vstep_dac2[dc]=0
+alter @vstep_dacb2[dc]=0
 
 * Check the operating point
 op
@@ -130,9 +166,25 @@ set rres_idum = $&rres_idum_meas
 alter rstand_res_iin = $rres_iin
 alter rstand_res_idum = $rres_idum
 
-* Take the spectra with each stand-in's share
+* Measure DAC2's first arm on each side from the step at its port
+let rdac2_meas = ($vdac2_cal - (v(dac2_pin) - v(xnext.tp1)))/($idac2_cal - i(vmeter_dac2))
+let rdacb2_meas = ($vdacb2_cal - (v(dacb2_pin) - v(xnext.tn1)))/($idacb2_cal - i(vmeter_dacb2))
+if rdac2_meas < 20k or rdac2_meas > 200k or rdacb2_meas < 20k or rdacb2_meas > 200k
+  echo "error: DAC2 arm measurement out of range: $&rdac2_meas and $&rdacb2_meas ohm"
+  quit 1
+end
+set rdac2 = $&rdac2_meas
+set rdacb2 = $&rdacb2_meas
+alter rstand_dac2_1 = $rdac2
+alter rstand_dac2_2 = $rdac2
+alter rstand_dacb2_1 = $rdacb2
+alter rstand_dacb2_2 = $rdacb2
+
+* Take the spectra at x2, the comparator's input, with each stand-in's share
+* Read there, the noise of every stage before the quantizer counts, the
+* second integrator's included.
 save all
-noise v(op,on) ifar dec 50 0.1 80k 1
+noise v(op2,on2) ifar dec 50 0.1 80k 1
 setplot previous
 let f = real(frequency)
 let ratio = inoise_spectrum/onoise_spectrum
@@ -140,6 +192,8 @@ let total = inoise_spectrum^2
 let dac = (onoise_rstand_dac*ratio)^2
 let dummy = (onoise_rstand_dum*ratio)^2
 let resonator = (onoise_rstand_res_iin*ratio)^2 + (onoise_rstand_res_idum*ratio)^2
+let dac2 = (onoise_rstand_dac2_1*ratio)^2 + (onoise_rstand_dac2_2*ratio)^2
+let dac2 = dac2 + (onoise_rstand_dacb2_1*ratio)^2 + (onoise_rstand_dacb2_2*ratio)^2
 
 * Integrate to 80 kHz, holding the last density
 * ngspice's own integrated input noise scales each step's lower end by the
@@ -152,22 +206,26 @@ let int_total = mean(df*(total[1,$&hi]+total[0,$&lo])/2)*length(df) + total[$&hi
 let int_dac = mean(df*(dac[1,$&hi]+dac[0,$&lo])/2)*length(df) + dac[$&hi]*fend
 let int_dummy = mean(df*(dummy[1,$&hi]+dummy[0,$&lo])/2)*length(df) + dummy[$&hi]*fend
 let int_res = mean(df*(resonator[1,$&hi]+resonator[0,$&lo])/2)*length(df) + resonator[$&hi]*fend
+let int_dac2 = mean(df*(dac2[1,$&hi]+dac2[0,$&lo])/2)*length(df) + dac2[$&hi]*fend
 
 let in_rms_pa = sqrt(int_total)*1e12
 let in_dac_pa = sqrt(int_dac)*1e12
 let in_dummy_pa = sqrt(int_dummy)*1e12
 let in_res_pa = sqrt(int_res)*1e12
-let in_rest_pa = sqrt(int_total-int_dac-int_dummy-int_res)*1e12
+let in_dac2_pa = sqrt(int_dac2)*1e12
+let in_rest_pa = sqrt(int_total-int_dac-int_dummy-int_res-int_dac2)*1e12
 let rdac_kohm = $rdac/1e3
 let rdummy_kohm = $rdum/1e3
 let rres_iin_mohm = $rres_iin/1e6
 let rres_idum_mohm = $rres_idum/1e6
+let rdac2_kohm = $rdac2/1e3
 
 echo "in_rms_pa = $&in_rms_pa"
-echo "in_rms_pa is a .noise estimate and includes the arrays' and the resonator's 4kT/R through linear stand-ins of $&rdac_kohm kohm, $&rdummy_kohm kohm, $&rres_iin_mohm and $&rres_idum_mohm Mohm"
+echo "in_rms_pa is a .noise estimate of the whole modulator, read at x2, and includes the 4kT/R of DAC1's and the dummy's arrays, of the resonator and of DAC2's res_xhigh_po arms through linear stand-ins of $&rdac_kohm kohm, $&rdummy_kohm kohm, $&rres_iin_mohm and $&rres_idum_mohm Mohm and 4 x $&rdac2_kohm kohm"
 echo "in_dac_pa = $&in_dac_pa"
 echo "in_dummy_pa = $&in_dummy_pa"
 echo "in_res_pa = $&in_res_pa"
+echo "in_dac2_pa = $&in_dac2_pa"
 echo "in_rest_pa = $&in_rest_pa"
 
 * Find the resonance that the resonator closes around both integrators
