@@ -35,15 +35,15 @@ xmn1b vdd ib1_load vss vss sky130_fd_pr__nfet_01v8 L=8 W=169 nf=13 ad=26.39 as=2
 * rudel_int2's ib2 input, as in its schematic
 * ib2 feeds R1 into the diode stack M2 and M1 and the cascode gates of M4,
 * M14 and M15, each over its own sink. The cascodes' drains sit at vdd here.
-xr1_2 vbn2 ib2_load vss sky130_fd_pr__res_high_po_0p69 L=40
+xr1_2 vbn2 ib2_load vss sky130_fd_pr__res_high_po_0p69 L=45
 xm2_2 vbn2 ib2_load nb1_2 vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
-xm1_2 nb1_2 vbn2 vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
+xm1_2 nb1_2 vbn2 vss vss sky130_fd_pr__nfet_01v8 L=8 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0
 xm4_2 vdd ib2_load nb2_2 vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
-xm3_2 nb2_2 vbn2 vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
+xm3_2 nb2_2 vbn2 vss vss sky130_fd_pr__nfet_01v8 L=8 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0
 xm14_2 vdd ib2_load fn2 vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
-xm10_2 fn2 vbn2 vss vss sky130_fd_pr__nfet_01v8 L=1 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 nrd=0.024167 nrs=0.024167 sa=0 sb=0 sd=0
+xm10_2 fn2 vbn2 vss vss sky130_fd_pr__nfet_01v8 L=8 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0.0090625 nrs=0.0090625 sa=0 sb=0 sd=0
 xm15_2 vdd ib2_load fp2 vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
-xm12_2 fp2 vbn2 vss vss sky130_fd_pr__nfet_01v8 L=1 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 nrd=0.024167 nrs=0.024167 sa=0 sb=0 sd=0
+xm12_2 fp2 vbn2 vss vss sky130_fd_pr__nfet_01v8 L=8 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0.0090625 nrs=0.0090625 sa=0 sb=0 sd=0
 
 * counter-electrode driver's bias input, its stand-in diode
 xload3 ib3_load ib3_load vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0

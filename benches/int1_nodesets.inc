@@ -3,8 +3,10 @@
 * Find the operating point by source stepping alone
 * Newton from these seeds falls back to gmin stepping, which can land in a
 * false state with the DAC1 array at hundreds of volts. Source stepping
-* starts every node near 0 V, where no unit sees such a voltage.
-.option noopiter gminsteps=0
+* starts every node near 0 V, where no unit sees such a voltage. The ramp
+* takes 20 fixed steps, since the adaptive one diverged at ss_cold once the
+* second integrator's sinks were 8 um long.
+.option noopiter gminsteps=0 srcsteps=20
 
 * Seed the resistor arrays of int1 and its int2 load near vcm
 * res_xhigh_po has false operating points of hundreds of volts, which an

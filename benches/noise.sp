@@ -7,7 +7,7 @@ vss vss 0 0
 vreference vcm_source 0 {vcm}
 rreference vcm_source vcm 100
 xbias ib1 ib2 ib3 vdd vss rudel_bias
-* Stand-in for the counter-electrode driver on ib3, two 4/1 units as int2's ib2 diode
+* Stand-in for the counter-electrode driver on ib3, an NMOS diode of two 4/1 units
 xload3 ib3 ib3 vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
 
 * Model the electrode with noiseless resistors

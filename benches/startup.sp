@@ -46,7 +46,7 @@ xdrv q qb dac dacb vref vss rudel_dac_driver
 xbias ib1 ib2 ib3 vdd vss rudel_bias
 vmeter1 ib1 ib1_int1 0
 vmeter2 ib2 ib2_int2 0
-* Stand-in for the counter-electrode driver on ib3, two 4/1 units as int2's ib2 diode
+* Stand-in for the counter-electrode driver on ib3, an NMOS diode of two 4/1 units
 vmeter3 ib3 ib3_load 0
 xload3 ib3_load ib3_load vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
 

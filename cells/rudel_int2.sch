@@ -6,20 +6,20 @@ S {}
 E {}
 T {rudel_int2: second integrator} 40 -60 0 0 0.8 0.8 {}
 T {Bias from ib2} 40 40 0 0 0.5 0.5 {}
-T {ib2 diode, 2 units of 4/1 at 5 uA, 0.1 V Vdsat} 170 110 0 0 0.2 0.2 {}
+T {ib2 diode, 2 units of 8/8 at 5 uA, as long as the sinks it mirrors into} 170 110 0 0 0.2 0.2 {}
 T {cascode of the diode, as the OTA cascodes} 970 110 0 0 0.2 0.2 {}
-T {20k: ib2 sits 0.2 V above vbn and biases the NMOS cascodes} 1770 110 0 0 0.2 0.2 {}
+T {22.5k: ib2 sits 0.22 V above vbn and biases the NMOS cascodes, so the folding nodes clear the long sinks' 0.15 V Vdsat at ss and 0 C} 1770 110 0 0 0.2 0.2 {}
 T {10 uA for the PMOS bias, 2 units} 2570 110 0 0 0.2 0.2 {}
 T {cascode, as M2} 3370 110 0 0 0.2 0.2 {}
 T {25k: vcp sits 0.25 V below vbp for the PMOS cascodes} 170 330 0 0 0.2 0.2 {}
 T {cascode of the PMOS diode, as M17/M19} 970 330 0 0 0.2 0.2 {}
 T {PMOS diode, 2 units of 8/1 at 5 uA} 1770 330 0 0 0.2 0.2 {}
 T {Folded-cascode OTA} 40 480 0 0 0.5 0.5 {}
-T {tail 30 uA, 6 units, Vdsat 0.15 V fits 1.62 V} 170 550 0 0 0.2 0.2 {}
-T {input, 15 uA, wide for 0.65 V Vsg at ss and 0 C} 970 550 0 0 0.2 0.2 {}
+T {tail 43 uA, 8 units, Vdsat 0.15 V fits 1.62 V: the pair's gm divides down the sinks' noise} 170 550 0 0 0.2 0.2 {}
+T {input, 21 uA, 32/1 in 8 fingers: twice the gate area of 16/0.5 halves its flicker noise, and weak inversion keeps Vsg low at ss and 0 C} 970 550 0 0 0.2 0.2 {}
 T {input, as M8} 1770 550 0 0 0.2 0.2 {}
-T {fixed sink 15 uA, 3 units} 2570 550 0 0 0.2 0.2 {}
-T {CMFB sink 10 uA, 2 units} 3370 550 0 0 0.2 0.2 {}
+T {fixed sink 20 uA, 4 units of 8/8: flicker noise current falls as 1/L^2 at a given current, and 0.15 to 0.26 V of Vdsat keeps its gm, so its thermal noise, below the pair's} 2570 550 0 0 0.2 0.2 {}
+T {CMFB sink 10 uA, 2 units of 8/8, as long as M10 for the same reason} 3370 550 0 0 0.2 0.2 {}
 T {fixed sink, as M10} 170 770 0 0 0.2 0.2 {}
 T {CMFB sink, as M11} 970 770 0 0 0.2 0.2 {}
 T {cascode 10 uA, short for a high folding pole} 1770 770 0 0 0.2 0.2 {}
@@ -39,7 +39,7 @@ T {5 uA nominal, 1 unit} 970 1430 0 0 0.2 0.2 {}
 T {senses on} 1770 1430 0 0 0.2 0.2 {}
 T {reference side into cmc} 2570 1430 0 0 0.2 0.2 {}
 T {degeneration, as R3} 3370 1430 0 0 0.2 0.2 {}
-T {CMFB load, mirrors 1:1 into M11 and M13} 170 1650 0 0 0.2 0.2 {}
+T {CMFB load, mirrors 1:1 into M11 and M13, so 8/8 units as they are} 170 1650 0 0 0.2 0.2 {}
 T {dummy load, matches the sense-side drains to cmc} 970 1650 0 0 0.2 0.2 {}
 T {Integrator and DAC2} 40 1800 0 0 0.5 0.5 {}
 T {R2 = 2 units of 50k, res_high_po: its model has no voltage term, whose negative region gave res_xhigh_po a false state here} 170 1870 0 0 0.2 0.2 {}
@@ -67,7 +67,7 @@ T {arm into iin, 10M as R19: 4kT/R of 11.7 MOhm, 11 pA a side} 970 4210 0 0 0.2 
 T {x2 arm from op, as R19} 970 4430 0 0 0.2 0.2 {}
 T {shunt, as R24} 970 4650 0 0 0.2 0.2 {}
 T {arm into idum, as R25} 1770 4650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 150 0 0 {name=M1 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 150 0 0 {name=M1 L=8 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 120 0 0 {name=l1 sig_type=std_logic lab=nb1}
 C {devices/lab_pin.sym} 80 150 0 1 {name=l2 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 120 180 0 0 {name=l3 sig_type=std_logic lab=vss}
@@ -77,11 +77,11 @@ C {devices/lab_pin.sym} 920 120 0 0 {name=l5 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 880 150 0 1 {name=l6 sig_type=std_logic lab=ib2}
 C {devices/lab_pin.sym} 920 180 0 0 {name=l7 sig_type=std_logic lab=nb1}
 C {devices/lab_pin.sym} 920 150 0 0 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1700 150 0 0 {name=R1 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1700 150 0 0 {name=R1 L=45 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1700 120 0 0 {name=l9 sig_type=std_logic lab=ib2}
 C {devices/lab_pin.sym} 1700 180 0 0 {name=l10 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1680 150 0 1 {name=l11 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 150 0 0 {name=M3 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 150 0 0 {name=M3 L=8 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 120 0 0 {name=l12 sig_type=std_logic lab=nb2}
 C {devices/lab_pin.sym} 2480 150 0 1 {name=l13 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 2520 180 0 0 {name=l14 sig_type=std_logic lab=vss}
@@ -105,37 +105,37 @@ C {devices/lab_pin.sym} 1720 400 0 0 {name=l27 sig_type=std_logic lab=pb1}
 C {devices/lab_pin.sym} 1680 370 0 1 {name=l28 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1720 340 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1720 370 0 0 {name=l30 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 590 0 0 {name=M7 L=1 W=48 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 590 0 0 {name=M7 L=1 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 620 0 0 {name=l31 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 80 590 0 1 {name=l32 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 120 560 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 120 590 0 0 {name=l34 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 590 0 0 {name=M8 L=0.5 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 590 0 0 {name=M8 L=1 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 620 0 0 {name=l35 sig_type=std_logic lab=fn}
 C {devices/lab_pin.sym} 880 590 0 1 {name=l36 sig_type=std_logic lab=vgp}
 C {devices/lab_pin.sym} 920 560 0 0 {name=l37 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 920 590 0 0 {name=l38 sig_type=std_logic lab=tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 590 0 0 {name=M9 L=0.5 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 590 0 0 {name=M9 L=1 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 620 0 0 {name=l39 sig_type=std_logic lab=fp}
 C {devices/lab_pin.sym} 1680 590 0 1 {name=l40 sig_type=std_logic lab=vgn}
 C {devices/lab_pin.sym} 1720 560 0 0 {name=l41 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1720 590 0 0 {name=l42 sig_type=std_logic lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 590 0 0 {name=M10 L=1 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 590 0 0 {name=M10 L=8 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 560 0 0 {name=l43 sig_type=std_logic lab=fn}
 C {devices/lab_pin.sym} 2480 590 0 1 {name=l44 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 2520 620 0 0 {name=l45 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2520 590 0 0 {name=l46 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3300 590 0 0 {name=M11 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 590 0 0 {name=M11 L=8 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3320 560 0 0 {name=l47 sig_type=std_logic lab=fn}
 C {devices/lab_pin.sym} 3280 590 0 1 {name=l48 sig_type=std_logic lab=cmg}
 C {devices/lab_pin.sym} 3320 620 0 0 {name=l49 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3320 590 0 0 {name=l50 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 100 810 0 0 {name=M12 L=1 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 810 0 0 {name=M12 L=8 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 780 0 0 {name=l51 sig_type=std_logic lab=fp}
 C {devices/lab_pin.sym} 80 810 0 1 {name=l52 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 120 840 0 0 {name=l53 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 120 810 0 0 {name=l54 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 810 0 0 {name=M13 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 810 0 0 {name=M13 L=8 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 780 0 0 {name=l55 sig_type=std_logic lab=fp}
 C {devices/lab_pin.sym} 880 810 0 1 {name=l56 sig_type=std_logic lab=cmg}
 C {devices/lab_pin.sym} 920 840 0 0 {name=l57 sig_type=std_logic lab=vss}
@@ -218,12 +218,12 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 3300 1470 0 0 {name=R4 L=49.27 model=res_h
 C {devices/lab_pin.sym} 3300 1440 0 0 {name=l118 sig_type=std_logic lab=sb1}
 C {devices/lab_pin.sym} 3300 1500 0 0 {name=l119 sig_type=std_logic lab=sb2}
 C {devices/lab_pin.sym} 3280 1470 0 1 {name=l120 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1690 0 0 {name=M28 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1690 0 0 {name=M28 L=8 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 1660 0 0 {name=l121 sig_type=std_logic lab=cmc}
 C {devices/lab_pin.sym} 80 1690 0 1 {name=l122 sig_type=std_logic lab=cmc}
 C {devices/lab_pin.sym} 120 1720 0 0 {name=l123 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 120 1690 0 0 {name=l124 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1690 0 0 {name=M29 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1690 0 0 {name=M29 L=8 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1660 0 0 {name=l125 sig_type=std_logic lab=cmx}
 C {devices/lab_pin.sym} 880 1690 0 1 {name=l126 sig_type=std_logic lab=cmx}
 C {devices/lab_pin.sym} 920 1720 0 0 {name=l127 sig_type=std_logic lab=vss}
@@ -340,3 +340,11 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 900 5570 0 0 {name=R46 L=72.6 model=res_hi
 C {devices/lab_pin.sym} 900 5540 0 0 {name=l292 sig_type=std_logic lab=tn1}
 C {devices/lab_pin.sym} 900 5600 0 0 {name=l293 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 880 5570 0 1 {name=l294 sig_type=std_logic lab=vss}
+T {output load 0.39 pF to vss, bottom plate on vss: moves the loop's crossover from 90 to about 45 MHz, below the folding poles that the long sinks lowered} 970 2530 0 0 0.2 0.2 {}
+T {output load, as C3} 1770 2530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 2570 0 0 {name=C3 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 2540 0 0 {name=l301 sig_type=std_logic lab=op}
+C {devices/lab_pin.sym} 900 2600 0 0 {name=l302 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 2570 0 0 {name=C4 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 2540 0 0 {name=l303 sig_type=std_logic lab=on}
+C {devices/lab_pin.sym} 1700 2600 0 0 {name=l304 sig_type=std_logic lab=vss}

@@ -81,7 +81,9 @@ class Design:
     gbw_factor: float = 10.0
     ota_en: float = 10e-9
     ota_flicker_corner: float = 5e3
-    later_stages: float = 5e-12
+    # OTA2, differential input, as its long sinks and 32/1 pair give it
+    ota2_en: float = 26e-9
+    ota2_flicker_corner: float = 55e3
     input_max: float = 1e-6
     overload: float = 0.8
     sndr_min: float = 70.0
@@ -191,6 +193,13 @@ def double_t(xhigh_arm, first_shunt, second_shunt, output_arm):
                          + xhigh_arm * load)
 
 
+def double_t_output_resistance(xhigh_arm, first_shunt, second_shunt, output_arm):
+    """Resistance that the double T shows at the summing node with dac held."""
+    first = 1 / (1 / xhigh_arm + 1 / first_shunt)
+    second = 1 / (1 / second_shunt + 1 / (xhigh_arm + first))
+    return output_arm + second
+
+
 def double_t_second_shunt(reff, xhigh_arm, first_shunt, output_arm):
     """Second shunt of the double T whose transresistance is reff."""
     gain = 1 + xhigh_arm / first_shunt
@@ -212,6 +221,19 @@ def dac2_resistance(design, corner=None, silicon=True):
     high = high_po_resistance(1.0, corner)
     return double_t(design.dac2_xhigh_arm * xhigh, design.dac2_first_shunt * high,
                     second * high, design.dac2_output_arm * high)
+
+
+def dac2_output_resistance(design, corner, silicon=True):
+    """DAC2's resistance seen from the summing node at a corner."""
+    reff = rdac2_for_ratio(design.loop_ratio, design.rdac1, design.cint, design.r2, design.fs,
+                           design.vref, design.vcm)
+    second = double_t_second_shunt(reff, design.dac2_xhigh_arm, design.dac2_first_shunt,
+                                   design.dac2_output_arm)
+    xhigh = xhigh_resistance(1.0, corner, silicon)
+    high = high_po_resistance(1.0, corner)
+    return double_t_output_resistance(design.dac2_xhigh_arm * xhigh,
+                                      design.dac2_first_shunt * high, second * high,
+                                      design.dac2_output_arm * high)
 
 
 def corner_loop_ratio(ratio, corner, silicon=True, design=None):
@@ -293,7 +315,8 @@ class NoiseBudget:
     dummy: float
     ota_thermal: float
     ota_flicker: float
-    later_stages: float
+    int2_resistors: float
+    ota2: float
     resonator: float = 0.0
 
     @property
@@ -304,7 +327,7 @@ class NoiseBudget:
         return {"DAC1 array": self.dac1, "dummy array": self.dummy,
                 "resonator": self.resonator,
                 "OTA1 thermal": self.ota_thermal, "OTA1 flicker": self.ota_flicker,
-                "later stages": self.later_stages}
+                "R2 and DAC2": self.int2_resistors, "OTA2": self.ota2}
 
 
 def input_noise(corner, design=DESIGN, electrode=ELECTRODE, silicon=True, points=4000):
@@ -330,7 +353,20 @@ def input_noise(corner, design=DESIGN, electrode=ELECTRODE, silicon=True, points
     ota_thermal = math.sqrt(np.trapezoid(thermal, freq))
     ota_flicker = math.sqrt(np.trapezoid(flicker, freq))
 
-    return NoiseBudget(dac1, dummy, ota_thermal, ota_flicker, design.later_stages, resonator)
+    # second integrator at its summing nodes, referred to x1 through R2 and
+    # to the input through Cint, whose current is the input's
+    r2 = high_po_resistance(design.r2, corner)
+    rdac2 = dac2_output_resistance(design, corner, silicon)
+    noise_gain = 1 + r2 / rdac2
+    low, high = design.band_low, design.band_high
+    cubic = (2 * math.pi * cint)**2 * (high**3 - low**3) / 3
+    square = (2 * math.pi * cint)**2 * (high**2 - low**2) / 2
+    x1_resistors = 2 * (resistor_noise(r2, corner.temp_c)**2
+                        + resistor_noise(rdac2, corner.temp_c)**2) * r2**2
+    int2_resistors = math.sqrt(x1_resistors * cubic)
+    ota2 = design.ota2_en * noise_gain * math.sqrt(cubic + design.ota2_flicker_corner * square)
+
+    return NoiseBudget(dac1, dummy, ota_thermal, ota_flicker, int2_resistors, ota2, resonator)
 
 
 # Ideal loop

@@ -85,6 +85,14 @@ def test_double_t_without_its_first_shunt_is_a_t():
     assert budget.double_t(50e3, 17e3, 18e3, 100e3) == pytest.approx(2.0137e6, rel=1e-4)
 
 
+def test_double_t_output_resistance():
+    # 100k + 18k || (50k + 50k || 17k), worked by hand
+    assert budget.double_t_output_resistance(50e3, 17e3, 18e3, 100e3) == pytest.approx(
+        113984, rel=1e-4)
+    # without shunts the summing node sees the three arms in series
+    assert budget.double_t_output_resistance(50e3, 1e18, 1e18, 100e3) == pytest.approx(200e3)
+
+
 def test_double_t_round_trip():
     shunt = budget.double_t_second_shunt(2.03e6, 50e3, 17e3, 100e3)
     assert budget.double_t(50e3, 17e3, shunt, 100e3) == pytest.approx(2.03e6)
@@ -224,6 +232,30 @@ def test_resonator_noise_is_two_t_networks():
     one = budget.resistor_noise(10e6 + 10e6 / 6, 27) * math.sqrt(band)
     assert noise.resonator == pytest.approx(math.sqrt(2) * one)
     assert noise.resonator == pytest.approx(15.07e-12, rel=5e-3)
+
+
+def test_second_integrator_resistors_through_cint():
+    # 2 x 4kT (1/R2 + 1/RT) R2^2 at x1, RT the double T's 114 kOhm, then
+    # (2 pi Cint)^2 f^3/3 to 80 kHz: 32.4 pA at 27 C, worked by hand
+    noise = budget.input_noise(corner("tt"))
+    assert noise.int2_resistors == pytest.approx(32.4e-12, rel=3e-3)
+
+
+def test_ota2_noise_follows_its_density_and_noise_gain():
+    white = Design(ota2_flicker_corner=0.0)
+    noise = budget.input_noise(corner("tt"), white)
+    rdac2 = budget.dac2_output_resistance(white, corner("tt"))
+    gain = 1 + white.r2 / rdac2
+    expected = white.ota2_en * gain * 2 * math.pi * white.cint * math.sqrt(
+        (white.band_high**3 - white.band_low**3) / 3)
+    assert noise.ota2 == pytest.approx(expected, rel=1e-9)
+    assert 1.8 < gain < 1.95
+    doubled = budget.input_noise(corner("tt"),
+                                 Design(ota2_flicker_corner=0.0, ota2_en=2 * white.ota2_en))
+    assert doubled.ota2 == pytest.approx(2 * noise.ota2)
+    # a flicker corner at the band edge adds 1.5 times the white power
+    flicker = budget.input_noise(corner("tt"), Design(ota2_flicker_corner=white.band_high))
+    assert flicker.ota2 == pytest.approx(noise.ota2 * math.sqrt(2.5), rel=1e-4)
 
 
 def test_noise_total_is_the_root_sum_of_squares():
