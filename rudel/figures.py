@@ -133,8 +133,8 @@ def noise_spectrum(folder, source):
                                                     "in 0.1 Hz to 80 kHz")
     axes.set_xlabel("frequency, Hz")
     axes.set_ylabel("input noise, pA/rtHz")
-    axes.set_title("Input-referred noise current, .noise of the first integrator (extracted) with "
-                   f"4kT/R stand-ins for res_xhigh_po\n{source}", fontsize=8)
+    axes.set_title("Input-referred noise current of the modulator, .noise at x2 on the extracted "
+                   f"cells with 4kT/R stand-ins for res_xhigh_po\n{source}", fontsize=8)
     axes.legend(fontsize=7)
     axes.grid(True, which="both", lw=0.3)
     figure.tight_layout()
