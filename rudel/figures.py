@@ -134,7 +134,7 @@ def noise_spectrum(folder, source):
     axes.set_xlabel("frequency, Hz")
     axes.set_ylabel("input noise, pA/rtHz")
     axes.set_title("Input-referred noise current of the modulator, .noise at x2 on the extracted "
-                   f"cells with 4kT/R stand-ins for res_xhigh_po\n{source}", fontsize=8)
+                   f"cells\nwith 4kT/R stand-ins for res_xhigh_po; {source}", fontsize=8)
     axes.legend(fontsize=7)
     axes.grid(True, which="both", lw=0.3)
     figure.tight_layout()
