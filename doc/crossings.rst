@@ -52,6 +52,11 @@ from ``signoff sim crossings/rudel_crossings.toml comparator`` and ``signoff sim
 signoff/rudel.toml comparator`` at all six corners on that change. Each row is
 judged against the same limit as in the sign-off.
 
+The noise row reads the whole modulator at x2, the second integrator's noise
+included, and comes from ``signoff sim crossings/rudel_crossings.toml noise``
+at the three crossings on commit 76e54ce, with rudel_int2 from its schematic
+in this configuration.
+
 .. list-table::
    :header-rows: 1
 
@@ -60,11 +65,11 @@ judged against the same limit as in the sign-off.
      - ff_hot_low
      - ss_cold_rc_low
      - ff_hot_rc_high
-   * - noise, input noise (.noise estimate)
+   * - noise, input noise of the whole modulator (.noise estimate)
      - at most 110 pA
-     - 96.3 pA
-     - 83.6 pA
-     - 83.1 pA
+     - 105.6 pA
+     - 91.3 pA
+     - 102.7 pA
    * - ota1_ugf
      - at least 40 MHz
      - 74.9 MHz

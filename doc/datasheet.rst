@@ -111,10 +111,10 @@ Specification
 -------------
 
 Every figure below names its source: the model (the real-number model with
-block parameters measured at that corner), the schematic, or the extracted
-layout of rudel_int1 in the loop with the other cells from their schematics.
-Unless a row says otherwise, the figures come from the CI run of ``.ci/run``
-on a clean clone of commit 7ea4a8e, at tt (1.8 V, 27 C), ss_cold (ss,
+block parameters measured at that corner) or the extracted layouts of the
+five cells, joined by the hand-written top level. Unless a row says
+otherwise, the figures come from the CI run of ``.ci/run`` on a clean clone
+of commit 76e54ce, at tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap
 low).
 
@@ -130,142 +130,148 @@ low).
      - Source
    * - sndr: peak SNDR in 80 kHz
      - at least 70 dB
-     - 72.2 dB
-     - 70.8 dB
-     - 70.6 dB
+     - 73.2 dB
+     - 72.3 dB
+     - 72.9 dB
      - model, silicon
    * - sndr_typ (stretch)
      - at least 74 dB at tt
-     - 72.2 dB, not met
+     - 73.2 dB, not met
      -
      -
      - model, silicon
    * - model_agreement: density, model against transistors
      - at most 1.5 %
-     - 0.65 %
-     - 0.45 %
-     - 0.03 %
+     - 0.67 %
+     - 0.25 %
+     - 0.61 %
      - model and extracted
    * - dc_1ua (project row): +-1 uA held, density error
      - at most 2 %
-     - 0.15 %
-     - 0.15 %
-     - 0.14 %
+     - 0.22 %
+     - 0.19 %
+     - 0.25 %
      - model, silicon
    * - SNDR at a 1 uA sine, peak x1 and x2 (printed, R22)
      -
-     - 71.4 dB, 77 mV, 147 mV
-     - 70.3 dB, 74 mV, 122 mV
-     - 70.3 dB, 109 mV, 278 mV
+     - 72.1 dB, 77 mV, 148 mV
+     - 71.7 dB, 63 mV, 104 mV
+     - 70.3 dB, 109 mV, 253 mV
      - model, silicon
-   * - noise: input noise, 0.1 Hz to 80 kHz (.noise estimate)
+   * - noise: input noise of the whole modulator, 0.1 Hz to 80 kHz (.noise estimate)
      - at most 110 pA
-     - 80.8 pA
-     - 73.4 pA
-     - 95.7 pA
+     - 93.2 pA
+     - 89.8 pA
+     - 104.9 pA
      - extracted
    * - noise_typ (stretch)
      - at most 85 pA at tt
-     - 80.8 pA
+     - 93.2 pA, not met
      -
      -
      - extracted
    * - ota1_ugf
      - at least 40 MHz
-     - 57.9 MHz
-     - 46.5 MHz
-     - 77.5 MHz
+     - 58.3 MHz
+     - 46.8 MHz
+     - 78.2 MHz
      - extracted
    * - loop1_pm
      - at least 55 deg
-     - 71.0 deg
-     - 71.0 deg
-     - 72.3 deg
+     - 71.2 deg
+     - 71.3 deg
+     - 72.7 deg
      - extracted
    * - cmfb1_pm
      - at least 50 deg
-     - 81.2 deg
-     - 89.0 deg
-     - 85.7 deg
+     - 81.4 deg
+     - 89.1 deg
+     - 85.5 deg
      - extracted
    * - loop2_pm
      - at least 55 deg
-     - 69.9 deg
-     - 69.3 deg
-     - 72.4 deg
-     - schematic
+     - 74.7 deg
+     - 73.5 deg
+     - 79.1 deg
+     - extracted
    * - cmfb2_pm
      - at least 50 deg
-     - 143.1 deg
-     - 137.0 deg
-     - 143.8 deg
-     - schematic
+     - 88.3 deg
+     - 91.4 deg
+     - 88.9 deg
+     - extracted
    * - startup: Iref after a ramp of the whole modulator from 0 V
      - at least 1 uA
-     - 9.96 uA
-     - 7.63 uA
-     - 14.76 uA
+     - 9.93 uA
+     - 7.61 uA
+     - 14.73 uA
      - extracted
    * - startup_int1 (project row): rudel_int1 supply current after that ramp
      - at least 150 uA
-     - 321 uA
+     - 320 uA
      - 246 uA
-     - 476 uA
+     - 475 uA
      - extracted
    * - function_tt: density error, whole modulator
      - at most 2 % at tt
-     - 0.55 %
+     - 0.43 %
      -
      -
      - extracted
    * - density_pos: +0.5 of full scale
      - at most 2 %
-     - 0.55 %
-     - 0.49 %
-     - 0.44 %
+     - 0.42 %
+     - 0.41 %
+     - 0.40 %
      - extracted
    * - density_neg: -0.5 of full scale
      - at most 2 %
-     - 0.35 %
-     - 0.41 %
-     - 0.47 %
+     - 0.43 %
+     - 0.43 %
+     - 0.53 %
      - extracted
    * - density_mismatch: 5 fixed-seed samples at tt
      - at most 2 %
-     - 0.40 to 0.45 %
+     - 0.33 to 0.53 %
      -
      -
      - extracted
    * - power
      - at most 1.1 mW at tt
-     - 0.821 mW
+     - 0.863 mW
      -
      -
      - extracted
+   * - x2_swing (project row): peak of x2 over both levels
+     - at most 400 mV
+     - 109 mV
+     - 79 mV
+     - 217 mV
+     - extracted
    * - comparator_delay (project row): clock to q at 10 mV
      - at most 2 ns
-     - 0.64 ns
-     - 0.96 ns
-     - 0.51 ns
-     - schematic
+     - 1.03 ns
+     - 1.59 ns
+     - 0.80 ns
+     - extracted
    * - dac_skew (project row)
      - at most 50 ps
-     - 27.5 ps
-     - 36.9 ps
-     - 18.8 ps
-     - schematic
+     - 35.5 ps
+     - 34.4 ps
+     - 29.2 ps
+     - extracted
    * - comparator_memory (project row)
      - at most 1 mV
      - below 0.008 mV
      - below 0.008 mV
      - below 0.008 mV
-     - schematic
+     - extracted
    * - dac2_delay (project row)
      - at most 1 ns
-     - 0.25 ns
+     - 0.43 ns
+     - 0.55 ns
      - 0.33 ns
-     - 0.18 ns
-     - schematic
+     - extracted
 
 Where the model's figures say silicon, DAC1, the dummy and the resonator
 carry res_xhigh_po's temperature coefficient from the kit's combined model
@@ -276,10 +282,10 @@ input noise is scaled as the arrays' 4kT/R. The agree bench instead runs the mod
 resistor values that ngspice simulates, so that both sides see the same
 circuit.
 
-The SNDR rows are met with little margin: 0.6 dB at the worst corner. The
+The SNDR rows are met with 2.3 dB of margin at the worst corner, ss_cold. The
 loop is second order with a 1-bit quantizer at an OSR of 64, whose ideal peak
 is 73 to 75 dB over the corners; the model's finite OTA gain, 1 to 2 ns of
-excess loop delay and the input noise take 2 to 3 dB of that. The stretch
+excess loop delay and the input noise take 0.3 to 2.1 dB of that. The stretch
 goal of 74 dB at typical is not met.
 
 SNDR against amplitude
@@ -292,7 +298,7 @@ values and noise, 2^16 clocks after 4096 settling clocks, with tones in bins
 61, 173 and 313 (9.5, 27 and 49 kHz), and averages the noise-to-signal ratio
 over the tones at each amplitude. The results are in ``sndr_sweep.csv``.
 
-.. list-table:: Long-record sweeps on the model, silicon resistor values (make sndr-sweep and make dr-sweep on commit f90147a)
+.. list-table:: Long-record sweeps on the model, silicon resistor values (make sndr-sweep and make dr-sweep on commit 76e54ce)
    :header-rows: 1
 
    * - Figure
@@ -300,28 +306,24 @@ over the tones at each amplitude. The results are in ``sndr_sweep.csv``.
      - ss_cold
      - ff_hot
    * - Peak SNDR, three tones
-     - 72.2 dB at -2.0 dBFS
-     - 70.7 dB at -2.5 dBFS
-     - 70.4 dB at -7.0 dBFS
+     - 73.2 dB at -2.0 dBFS
+     - 72.5 dB at -2.0 dBFS
+     - 73.2 dB at -2.5 dBFS
    * - Dynamic range
-     - 75.8 dB
-     - 73.1 dB
-     - 77.2 dB
+     - 75.7 dB
+     - 74.6 dB
+     - 76.5 dB
    * - Full scale in silicon
-     - 1.592 uA
-     - 1.295 uA
-     - 2.161 uA
+     - 1.588 uA
+     - 1.292 uA
+     - 2.155 uA
 
 The sweeps' peaks differ from the model bench's by a few tenths of a dB,
 because they average three tones over more amplitudes; both are the same
 model and parameters. The dynamic range is largest at ff_hot, where full scale
-is largest against the noise. At ff_hot the three-tone SNDR reads 69.8 to
-70.5 dB from -7 to -2.5 dBFS, so its peak at -7 dBFS is one point of a flat
-top.
-``make sndr-sweep``, ``make dr-sweep`` and ``make datasheet-figures`` ran in one
-``make`` call on commit f90147a, whose circuit is that of commit 7ea4a8e; the
-``-dirty`` in the source lines of the later two targets' files comes from the
-files that the first target had already rewritten.
+is largest against the noise. ``make sndr-sweep`` and ``make dr-sweep`` each
+ran in its own clean clone of commit 76e54ce, and ``make datasheet-figures``
+in one of commit cd7c813, which changed only the noise figure's title.
 
 .. image:: dr_sweep.png
 
@@ -331,7 +333,7 @@ Output spectrum
 .. image:: spectrum_tt.png
 
 One record of the model at tt, -3 dBFS at 9.5 kHz, 2^16 clocks, Hann window
-(``make datasheet-figures`` on commit f90147a; 70.9 dB in this one record). The noise rises at 40 dB a decade above the
+(``make datasheet-figures`` on commit cd7c813; 72.6 dB in this one record). The noise rises at 40 dB a decade above the
 resonator's notch and the band edge.
 
 How SNDR is measured
@@ -357,7 +359,7 @@ Held inputs from -1.2 to +1.2 uA on the model at each corner with silicon
 resistor values and noise, 8192 clocks each, read with the charge-balance
 correction (``make datasheet-figures``, data in ``dc_transfer.csv``).
 
-.. list-table:: Untrimmed gain and offset on the model (make datasheet-figures on commit f90147a)
+.. list-table:: Untrimmed gain and offset on the model (make datasheet-figures on commit cd7c813)
    :header-rows: 1
 
    * - Corner
@@ -365,48 +367,53 @@ correction (``make datasheet-figures``, data in ``dc_transfer.csv``).
      - Gain against 1/IFS
      - Offset
    * - tt
-     - 1.592 uA
+     - 1.588 uA
      - 0.9992
-     - -1.7 nA
+     - -2.8 nA
    * - ss_cold
-     - 1.295 uA
-     - 0.9991
-     - -1.2 nA
-   * - ff_hot
-     - 2.161 uA
+     - 1.292 uA
      - 0.9993
-     - -2.4 nA
+     - -2.0 nA
+   * - ff_hot
+     - 2.155 uA
+     - 0.9991
+     - -4.4 nA
 
 The gain is the slope of density against input from -1 to +1 uA, and the
-residual from that line stays within 0.016 % of full scale up to +-1 uA and
-within 0.022 % at +-1.2 uA (a line fitted here to ``dc_transfer.csv``).
+residual from that line stays within 0.011 % of full scale up to +-1 uA and
+within 0.015 % at +-1.2 uA (a line fitted here to ``dc_transfer.csv``).
 
 The offset comes from OTA1's systematic offset and DAC1's sink and source
 currents; it is untrimmed. Mismatch adds to it in silicon: the transistor
-mismatch samples read 0.40 to 0.45 % of full scale at +-0.5 of full scale
-(density_mismatch, CI run on commit 7ea4a8e), which includes a 200-clock
-window's own error; the CI run on commit e0d1b40, with R2 and DAC2 still of
-res_xhigh_po, read 0.39 to 1.26 %.
+mismatch samples read 0.33 to 0.53 % of full scale at +-0.5 of full scale
+(density_mismatch, CI run on commit 76e54ce), which includes a 200-clock
+window's own error.
 
 Input noise
 -----------
 
 .. image:: noise_spectrum.png
 
-The input-referred noise current of the extracted first integrator, from
-ngspice's ``.noise`` with linear stand-ins that add the 4kT/R of the
-res_xhigh_po arrays and resonator (ngspice's res_xhigh_po is noiseless;
-``make datasheet-figures`` on commit f90147a). It is
-an estimate: ngspice has no periodic noise analysis. The error budget's noise
-equation against the noise bench:
+The input-referred noise current of the whole modulator, from ngspice's
+``.noise`` on the five extracted cells, read at x2, the comparator's input,
+with linear stand-ins that add the 4kT/R of the res_xhigh_po arrays, the
+resonator and DAC2's res_xhigh_po arms (ngspice's res_xhigh_po is
+noiseless; ``make datasheet-figures`` on commit cd7c813). It is an estimate:
+ngspice has no periodic noise analysis. The error budget's noise equation
+against the noise bench:
 
 .. include:: noise_comparison.rst
 
-The bench reads 8 to 11 % above the budget, mostly because the dummy array's
-noise reaches the output 1.3 times over through the unequal input conductances
-of iin and idum. In silicon at ff_hot the arrays are 13 % lower in value, so
-their noise is higher than simulated: the budget puts the silicon total at
-92.4 pA against 86.4 pA as simulated.
+The second integrator's noise reaches the input through Cint: a voltage at
+x1 stands for an input current 2 pi f Cint times that voltage, so its share
+rises with frequency and counts most near 80 kHz. In the budget, R2 and the
+114 kOhm that DAC2's double T shows at the summing node give 32 pA at tt,
+and OTA2 29 pA, with its 26 nV/rtHz and 55 kHz flicker corner through the
+noise gain 1 + R2/114 kOhm. The bench reads 8 to 11 % above the budget,
+mostly because the dummy array's noise reaches the output 1.3 times over
+through the unequal input conductances of iin and idum. In silicon at ff_hot
+the arrays are 13 % lower in value, so their noise is higher than simulated:
+the budget puts the silicon total at 100.0 pA against 94.5 pA as simulated.
 
 Recovery
 --------

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it,
 working concrete cases by hand. A second reading of the plan and the
-specification added cases C1 to C3, and a review of the first cut and of the
+specification added cases C1 to C3, a reading of the noise bench against the
+specification's noise row added C4, and a review of the first cut and of the
 plan for the drawn core and the model added R14 to R22. The table keeps each
 finding, its severity, the fix, and the test or run that covers it. A finding
 whose cover is a part not built yet is listed in ``signoff/pending``. Figures
@@ -171,6 +172,11 @@ sim`` runs of the bench named while the fix was made.
        from dac, so the ratio spans 1.40 : 1, and the sndr row moved from
        73.24, 71.69 and 71.07 dB to 73.92, 72.75 and 73.13 dB on the same
        cells (Design failures).
+   * - C4
+     - Noise read at x1 left out the second integrator's 110 pA at tt.
+     - serious
+     - OTA2's sinks 8 um long, a 32/1 pair, 0.39 pF output loads.
+     - Noise bench at x2: 93.2, 89.8 and 104.9 pA (CI run on commit 76e54ce).
    * - R15
      - The comparator remembers its last decision by more than 1 mV.
      - minor

@@ -561,3 +561,30 @@ False state at OTA2's summing nodes
   loop2_pm read 69.9 deg and noise 80.8 pA; the model bench read sndr
   70.8 dB at ss_cold and 70.6 dB at ff_hot (``signoff sim``, one corner a
   run). rudel_int1's drawn arrays and the resonator stay res_xhigh_po.
+
+Second integrator's noise left out of the noise row
+  The noise bench read the input-referred noise at x1, where rudel_int2 is
+  only a load, so none of its noise reached the figure, and the budget gave
+  the later stages 5 pA. Read at x2, the comparator's input, with stand-ins
+  for DAC2's res_xhigh_po arms, the same extracted cells gave 136.4, 139.4
+  and 143.2 pA at tt, ss_cold and ff_hot against 110 pA (``signoff sim`` on
+  commit fc55c93). A device-by-device breakdown of that ``.noise`` run
+  (scratch decks, not kept) put 110 pA at tt on rudel_int2: 51 and 42 pA from
+  each of the folding nodes' NMOS sinks (12/1 on vbn, 8/1 on cmg), nearly all
+  flicker, because they ran near weak inversion with more gm than the input
+  pair; 19 pA from each side of the 16/0.5 pair; and about 36 pA from R2 and
+  DAC2. In the CIFB loop a voltage at x1 stands for an input current of
+  2 pi f Cint times it, so this noise counts most near 80 kHz.
+  Sinks and mirrors of 4 um in place of 1 um, in scratch copies of the
+  extraction, gave 99.9 pA at tt. At 8 um, with the 32/1 pair on a 48 uA
+  tail, the noise was 92.2, 88.5 and 104.1 pA, but loop2_pm fell to 41 deg: the
+  long sinks near the edge of saturation loaded the folding nodes, and the
+  crossover of 173 MHz met their poles. The kept circuit adds 0.39 pF MIM
+  loads on op and on, which bring the crossover to 31 to 47 MHz, and R1 of
+  22.5 kOhm so the folding nodes clear the sinks' Vdsat at ss_cold. R2 and
+  DAC2 stay: R2 below 100 kOhm takes OTA1 under 40 dB (40.2 dB at ss_cold
+  with 80 kOhm), and a 150 kOhm output arm in DAC2 took dac2_delay to
+  0.87 ns at ss_cold for 1.7 pA less at ff_hot. The CI run on commit 76e54ce
+  reads 93.2, 89.8 and 104.9 pA, loop2_pm 74.7, 73.5 and 79.1 deg, and sndr
+  73.2, 72.3 and 72.9 dB on the model. The int1 benches' source stepping lost OTA2's bias to NaN at
+  ss_cold with the long sinks, and now takes 20 fixed steps.

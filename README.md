@@ -13,12 +13,12 @@ loop overloads.
 
 A resonator feeds x2 back into iin and idum through a T-network of
 res_xhigh_po in rudel_int2, which puts a zero of the noise transfer function in
-the band. The ratio of the loop's coefficients, 2.1 at the typical corner,
-follows the absolute RC product, which in silicon spans about 2.1 : 1 over the
-corners. With the resonator the ideal loop peaks at 75.0, 72.8 and 73.2 dB at
-tt, ss_cold and ff_hot in silicon, against 72.4, 70.6 and 70.0 dB without it
-(`make budget`). The real-number model, with every block's parameters
-measured at the corner, puts the peak SNDR 2 to 3 dB lower.
+the band. The ratio of the loop's coefficients, 1.89 at the typical corner,
+runs from 1.58 at ff_hot to 2.28 at ss_cold in silicon. With the resonator
+the ideal loop peaks at 75.3, 74.3 and 73.2 dB at tt, ss_cold and ff_hot in
+silicon, against 72.2, 72.2 and 71.6 dB without it (`make budget`). The
+real-number model, with every block's parameters measured at the corner,
+puts the peak SNDR 0.3 to 2.1 dB lower.
 
 The datasheet, `doc/datasheet.rst`, is the user guide: what the IP expects at
 its pins, its figures at each corner with their sources, its curves, and its
@@ -44,72 +44,80 @@ dout is 1 while DAC1 sinks current from iin, so the mean of the stream, taken as
 ## Results
 
 Every figure below comes from the CI run of `.ci/run` on a clean clone of
-commit 7ea4a8e, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res
-and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). `signoff run
-signoff/rudel_int1.toml` and `signoff run signoff/rudel.toml` both ended SIGNOFF
-PASS. The run took 19 min 22 s on 8 cores and 104.7 CPU-minutes of user time
-(the shell's `time` around `.ci/run`). No run fell into res_xhigh_po's false
-state or needed its repeat; R2 and DAC2 of rudel_int2, where a mismatch sample
-had met that state, are res_high_po since that commit (Design failures).
+commit 76e54ce, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res
+and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). The five leaf
+configurations ended SIGNOFF PASS. `signoff run signoff/rudel.toml` ended
+SIGNOFF OPEN, with every row of the specification met and only the
+decimator's rows open, which `signoff/pending` lists as not built. The run
+took 8 min 53 s on 8 cores and 42.7 CPU-minutes of user and system time
+(`/usr/bin/time` around `.ci/run`). One run left the physical range and met
+its rows on the bench's repeat: the mod run at ss_cold.
 
-The drawn first integrator, alone (`signoff/rudel_int1.toml`): zero DRC errors
-in KLayout's deck and Magic's full rules, an LVS match, a capacitance-only
-extraction with 1920 fF of wiring, and its layout fault caught.
-
-| Row | Limit | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|---|
-| ota1_ugf (int1 bench, 10 uA bias from the bench) | at least 40 MHz | 59.1 MHz | 61.1 MHz | 54.6 MHz | extracted |
-
-The whole design (`signoff/rudel.toml`). In the rows marked extracted,
-rudel_int1 is simulated from its extraction and the other cells from their
-schematics; signoff prints every row as met on the schematic, because the
-other cells are schematics. Rows marked model come from the real-number model
-with the block parameters measured at that corner, and silicon means with
-res_xhigh_po's temperature coefficient put back (the datasheet says how).
+Each drawn cell, alone (`signoff/CELL.toml`): zero DRC errors in KLayout's
+deck and Magic's full rules, an LVS match, a capacitance-only extraction, and
+the cell's row on that extraction. rudel_int1's planted layout fault was
+caught.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| sndr: peak SNDR in 80 kHz | at least 70 dB | 72.2 dB | 70.8 dB | 70.6 dB | model, silicon |
-| sndr_typ (stretch) | at least 74 dB at tt | 72.2 dB, not met |  |  | model, silicon |
-| model_agreement: density, model against transistors | at most 1.5 % | 0.65 % | 0.45 % | 0.03 % | model and extracted |
-| dc_1ua (project row): +-1 uA held, density error | at most 2 % | 0.15 % | 0.15 % | 0.14 % | model, silicon |
-| SNDR at a 1 uA sine, peak x1 and x2 (printed, R22) |  | 71.4 dB, 77 mV, 147 mV | 70.3 dB, 74 mV, 122 mV | 70.3 dB, 109 mV, 278 mV | model, silicon |
-| noise: input noise, 0.1 Hz to 80 kHz (.noise estimate) | at most 110 pA | 80.8 pA | 73.4 pA | 95.7 pA | extracted |
-| noise_typ (stretch) | at most 85 pA at tt | 80.8 pA |  |  | extracted |
-| ota1_ugf | at least 40 MHz | 57.9 MHz | 46.5 MHz | 77.5 MHz | extracted |
-| loop1_pm | at least 55 deg | 71.0 deg | 71.0 deg | 72.3 deg | extracted |
-| cmfb1_pm | at least 50 deg | 81.2 deg | 89.0 deg | 85.7 deg | extracted |
-| loop2_pm | at least 55 deg | 69.9 deg | 69.3 deg | 72.4 deg | schematic |
-| cmfb2_pm | at least 50 deg | 143.1 deg | 137.0 deg | 143.8 deg | schematic |
-| startup: Iref after a ramp of the whole modulator from 0 V | at least 1 uA | 9.96 uA | 7.63 uA | 14.76 uA | extracted |
-| startup_int1 (project row): rudel_int1 supply current after that ramp | at least 150 uA | 321 uA | 246 uA | 476 uA | extracted |
-| function_tt: density error, whole modulator | at most 2 % at tt | 0.55 % |  |  | extracted |
-| density_pos: +0.5 of full scale | at most 2 % | 0.55 % | 0.49 % | 0.44 % | extracted |
-| density_neg: -0.5 of full scale | at most 2 % | 0.35 % | 0.41 % | 0.47 % | extracted |
-| density_mismatch: 5 fixed-seed samples at tt | at most 2 % | 0.40 to 0.45 % |  |  | extracted |
-| power | at most 1.1 mW at tt | 0.821 mW |  |  | extracted |
-| comparator_delay (project row): clock to q at 10 mV | at most 2 ns | 0.64 ns | 0.96 ns | 0.51 ns | schematic |
-| dac_skew (project row) | at most 50 ps | 27.5 ps | 36.9 ps | 18.8 ps | schematic |
-| comparator_memory (project row) | at most 1 mV | below 0.008 mV | below 0.008 mV | below 0.008 mV | schematic |
-| dac2_delay (project row) | at most 1 ns | 0.25 ns | 0.33 ns | 0.18 ns | schematic |
+| ota1_ugf (rudel_int1, int1 bench, 10 uA bias from the bench) | at least 40 MHz | 59.1 MHz | 61.1 MHz | 54.6 MHz | extracted |
+| loop2_pm (rudel_int2, int2 bench) | at least 55 deg | 74.7 deg | 77.4 deg | 74.5 deg | extracted |
+| startup (rudel_bias) | at least 1 uA | 9.93 uA | 7.61 uA | 14.73 uA | extracted |
+| comparator_delay (rudel_comparator, project row) | at most 2 ns | 1.05 ns | 1.63 ns | 0.80 ns | extracted |
+| dac_skew (rudel_dac_driver, project row) | at most 50 ps | 24.9 ps | 23.6 ps | 20.2 ps | extracted |
+
+The whole design (`signoff/rudel.toml`). Rows marked extracted simulate all
+five cells from their extractions, joined by the hand-written top level. Rows
+marked model come from the real-number model with the block parameters
+measured at that corner, and silicon means with res_xhigh_po's temperature
+coefficient put back (the datasheet says how).
+
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| sndr: peak SNDR in 80 kHz | at least 70 dB | 73.2 dB | 72.3 dB | 72.9 dB | model, silicon |
+| sndr_typ (stretch) | at least 74 dB at tt | 73.2 dB, not met |  |  | model, silicon |
+| model_agreement: density, model against transistors | at most 1.5 % | 0.67 % | 0.25 % | 0.61 % | model and extracted |
+| dc_1ua (project row): +-1 uA held, density error | at most 2 % | 0.22 % | 0.19 % | 0.25 % | model, silicon |
+| SNDR at a 1 uA sine, peak x1 and x2 (printed, R22) |  | 72.1 dB, 77 mV, 148 mV | 71.7 dB, 63 mV, 104 mV | 70.3 dB, 109 mV, 253 mV | model, silicon |
+| noise: input noise of the whole modulator, 0.1 Hz to 80 kHz (.noise estimate) | at most 110 pA | 93.2 pA | 89.8 pA | 104.9 pA | extracted |
+| noise_typ (stretch) | at most 85 pA at tt | 93.2 pA, not met |  |  | extracted |
+| ota1_ugf | at least 40 MHz | 58.3 MHz | 46.8 MHz | 78.2 MHz | extracted |
+| loop1_pm | at least 55 deg | 71.2 deg | 71.3 deg | 72.7 deg | extracted |
+| cmfb1_pm | at least 50 deg | 81.4 deg | 89.1 deg | 85.5 deg | extracted |
+| loop2_pm | at least 55 deg | 74.7 deg | 73.5 deg | 79.1 deg | extracted |
+| cmfb2_pm | at least 50 deg | 88.3 deg | 91.4 deg | 88.9 deg | extracted |
+| startup: Iref after a ramp of the whole modulator from 0 V | at least 1 uA | 9.93 uA | 7.61 uA | 14.73 uA | extracted |
+| startup_int1 (project row): rudel_int1 supply current after that ramp | at least 150 uA | 320 uA | 246 uA | 475 uA | extracted |
+| function_tt: density error, whole modulator | at most 2 % at tt | 0.43 % |  |  | extracted |
+| density_pos: +0.5 of full scale | at most 2 % | 0.42 % | 0.41 % | 0.40 % | extracted |
+| density_neg: -0.5 of full scale | at most 2 % | 0.43 % | 0.43 % | 0.53 % | extracted |
+| density_mismatch: 5 fixed-seed samples at tt | at most 2 % | 0.33 to 0.53 % |  |  | extracted |
+| power | at most 1.1 mW at tt | 0.863 mW |  |  | extracted |
+| x2_swing (project row): peak of x2 over both levels | at most 400 mV | 109 mV | 79 mV | 217 mV | extracted |
+| comparator_delay (project row): clock to q at 10 mV | at most 2 ns | 1.03 ns | 1.59 ns | 0.80 ns | extracted |
+| dac_skew (project row) | at most 50 ps | 35.5 ps | 34.4 ps | 29.2 ps | extracted |
+| comparator_memory (project row) | at most 1 mV | below 0.008 mV | below 0.008 mV | below 0.008 mV | extracted |
+| dac2_delay (project row) | at most 1 ns | 0.43 ns | 0.55 ns | 0.33 ns | extracted |
 
 Both planted circuit faults were caught: the bias start-up device draining
 the wrong line fails startup, and DAC2's shunts placed from the narrower
-resistor symbol fail sndr (67.8 dB at ss_cold; 70.1 dB at tt and 72.1 dB at
+resistor symbol fail sndr (68.5 dB at ss_cold; 70.3 dB at tt and at
 ff_hot).
 
 The whole modulator converts at every corner on transistors. The figure shows
-the mod run at tt from the CI run on commit 7ea4a8e, with the extracted rudel_int1: 50
-settling and 200 measured clocks at -0.5 and at +0.5 of full scale, with the
-input current per clock and the running density.
+the mod run at tt from the same CI run: 50 settling and 200 measured clocks at
+-0.5 and at +0.5 of full scale, with the input current per clock and the
+running density.
 
 ![mod bench at tt](doc/mod_tt.png)
 
-Every noise figure is an estimate from ngspice's `.noise`, since ngspice has no
-periodic noise analysis. ngspice's res_xhigh_po makes no thermal noise, so the
-`noise` bench adds the 4kT/R of the DAC1 and dummy arrays and of the
-resonator's T-networks through linear stand-ins whose values it measures in
-the same deck.
+The noise row is the input noise of the whole modulator: the `noise` bench
+reads it at x2, the comparator's input, so that the second integrator's
+noise counts beside the first's. Every noise figure is an estimate from
+ngspice's `.noise`, since ngspice has no periodic noise analysis. ngspice's
+res_xhigh_po makes no thermal noise, so the bench adds the 4kT/R of the DAC1
+and dummy arrays, of the resonator's T-networks and of DAC2's res_xhigh_po
+arms through linear stand-ins whose values it measures in the same deck.
 
 ## Layout
 
