@@ -209,31 +209,32 @@ def double_t_second_shunt(reff, xhigh_arm, first_shunt, output_arm):
     return 1 / (load - 1 / output_arm)
 
 
-def dac2_resistance(design, corner=None, silicon=True):
-    """DAC2's transresistance for the design's ratio, at a corner if one is given."""
-    reff = rdac2_for_ratio(design.loop_ratio, design.rdac1, design.cint, design.r2, design.fs,
+def dac2_reff(design):
+    """DAC2's transresistance for the design's loop ratio."""
+    return rdac2_for_ratio(design.loop_ratio, design.rdac1, design.cint, design.r2, design.fs,
                            design.vref, design.vcm)
-    second = double_t_second_shunt(reff, design.dac2_xhigh_arm, design.dac2_first_shunt,
-                                   design.dac2_output_arm)
-    if corner is None:
-        return reff
+
+
+def dac2_arms(design, corner, silicon=True):
+    """DAC2's first arm, first shunt, second shunt and output arm at a corner."""
+    second = double_t_second_shunt(dac2_reff(design), design.dac2_xhigh_arm,
+                                   design.dac2_first_shunt, design.dac2_output_arm)
     xhigh = xhigh_resistance(1.0, corner, silicon)
     high = high_po_resistance(1.0, corner)
-    return double_t(design.dac2_xhigh_arm * xhigh, design.dac2_first_shunt * high,
-                    second * high, design.dac2_output_arm * high)
+    return (design.dac2_xhigh_arm * xhigh, design.dac2_first_shunt * high, second * high,
+            design.dac2_output_arm * high)
+
+
+def dac2_resistance(design, corner=None, silicon=True):
+    """DAC2's transresistance for the design's ratio, at a corner if one is given."""
+    if corner is None:
+        return dac2_reff(design)
+    return double_t(*dac2_arms(design, corner, silicon))
 
 
 def dac2_output_resistance(design, corner, silicon=True):
     """DAC2's resistance seen from the summing node at a corner."""
-    reff = rdac2_for_ratio(design.loop_ratio, design.rdac1, design.cint, design.r2, design.fs,
-                           design.vref, design.vcm)
-    second = double_t_second_shunt(reff, design.dac2_xhigh_arm, design.dac2_first_shunt,
-                                   design.dac2_output_arm)
-    xhigh = xhigh_resistance(1.0, corner, silicon)
-    high = high_po_resistance(1.0, corner)
-    return double_t_output_resistance(design.dac2_xhigh_arm * xhigh,
-                                      design.dac2_first_shunt * high, second * high,
-                                      design.dac2_output_arm * high)
+    return double_t_output_resistance(*dac2_arms(design, corner, silicon))
 
 
 def corner_loop_ratio(ratio, corner, silicon=True, design=None):
