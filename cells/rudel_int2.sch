@@ -16,7 +16,7 @@ T {cascode of the PMOS diode, as M17/M19} 970 330 0 0 0.2 0.2 {}
 T {PMOS diode, 2 units of 8/1 at 5 uA} 1770 330 0 0 0.2 0.2 {}
 T {Folded-cascode OTA} 40 480 0 0 0.5 0.5 {}
 T {tail 43 uA, 8 units, Vdsat 0.15 V fits 1.62 V: the pair's gm divides down the sinks' noise} 170 550 0 0 0.2 0.2 {}
-T {input, 21 uA, 32/1 in 8 fingers: twice the gate area of 16/0.5 halves its flicker noise, and weak inversion keeps Vsg low at ss and 0 C} 970 550 0 0 0.2 0.2 {}
+T {input, 21 uA, 32/1 in 8 fingers: four times the gate area of 16/0.5 halves its flicker noise voltage, and weak inversion keeps Vsg low at ss and 0 C} 970 550 0 0 0.2 0.2 {}
 T {input, as M8} 1770 550 0 0 0.2 0.2 {}
 T {fixed sink 20 uA, 4 units of 8/8: flicker noise current falls as 1/L^2 at a given current, and 0.15 to 0.26 V of Vdsat keeps its gm, so its thermal noise, below the pair's} 2570 550 0 0 0.2 0.2 {}
 T {CMFB sink 10 uA, 2 units of 8/8, as long as M10 for the same reason} 3370 550 0 0 0.2 0.2 {}
@@ -340,7 +340,7 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 900 5570 0 0 {name=R46 L=72.6 model=res_hi
 C {devices/lab_pin.sym} 900 5540 0 0 {name=l292 sig_type=std_logic lab=tn1}
 C {devices/lab_pin.sym} 900 5600 0 0 {name=l293 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 880 5570 0 1 {name=l294 sig_type=std_logic lab=vss}
-T {output load 0.39 pF to vss, bottom plate on vss: moves the loop's crossover from 90 to about 45 MHz, below the folding poles that the long sinks lowered} 970 2530 0 0 0.2 0.2 {}
+T {output load 0.39 pF to vss, bottom plate on vss: moves the loop's crossover from about 90 MHz to 31 to 47 MHz as drawn, below the folding poles that the long sinks lowered} 970 2530 0 0 0.2 0.2 {}
 T {output load, as C3} 1770 2530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 2570 0 0 {name=C3 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 2540 0 0 {name=l301 sig_type=std_logic lab=op}

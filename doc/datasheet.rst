@@ -406,10 +406,10 @@ against the noise bench:
 
 The second integrator's noise reaches the input through Cint: a voltage at
 x1 stands for an input current 2 pi f Cint times that voltage, so its share
-rises with frequency and counts most near 80 kHz. In the budget, R2 and the
-114 kOhm that DAC2's double T shows at the summing node give 32 pA at tt,
-and OTA2 29 pA, with its 26 nV/rtHz and 55 kHz flicker corner through the
-noise gain 1 + R2/114 kOhm. The bench reads 8 to 11 % above the budget,
+rises with frequency and counts most near 80 kHz. In the budget (the table
+above), R2 and the 114 kOhm that DAC2's double T shows at the summing node
+give 32 pA at tt, and OTA2 29 pA, with its 26 nV/rtHz and 55 kHz flicker
+corner through the noise gain 1 + R2/114 kOhm. The bench reads 8 to 11 % above the budget,
 mostly because the dummy array's noise reaches the output 1.3 times over
 through the unequal input conductances of iin and idum. In silicon at ff_hot
 the arrays are 13 % lower in value, so their noise is higher than simulated:
@@ -500,11 +500,13 @@ scale while the plain mean is off by up to 1e-2.
 Layout
 ------
 
-.. image:: rudel_int1_layout.png
+.. image:: layout.png
 
-rudel_int1 (118.5 x 145.3 um, from the plot above, ``make layout-plot`` on
-commit 5714ad3) is drawn by ``layout/rudel_int1.tcl`` from the
-kit's device generators, with a common-centroid input pair, interleaved
+The five cells in the plot above (``make layout-plot`` on commit 76e54ce)
+are each drawn by their own script, ``layout/CELL.tcl``, from the kit's
+device generators, and every one is simulated from its extraction.
+rudel_int1 (118.5 x 145.3 um) has a common-centroid input pair, interleaved
 matched devices, a Cint array with each top plate on its virtual ground, and
-one resistor array for DAC1 and the dummy with end dummies. The other cells
-are schematics.
+one resistor array for DAC1 and the dummy with end dummies. rudel_int2
+(126.9 x 142.3 um) has its input pair in common centroid, its 8 um long sinks
+crossed in pairs, and its resistors in arrays with end dummies.

@@ -128,11 +128,11 @@ fingers and a guard ring, and the sinks, loads and cascodes are interleaved as
 matched pairs. The eight Cint units form one array with iin and idum units
 alternating, each top plate on its virtual ground. The DAC1 and dummy units
 share one resistor array with a dummy unit at each end. Every port and every
-inner net carries its schematic name as a label. The cell is 118.5 x 145.3 um
-(its plot below, `make layout-plot` on commit 5714ad3; the script has not
-changed since).
+inner net carries its schematic name as a label. The cell is 118.5 x 145.3 um.
+The plot below shows it beside the other four drawn cells, each drawn by its
+own script in the same way (`make layout-plot` on commit 76e54ce).
 
-![rudel_int1 layout](doc/rudel_int1_layout.png)
+![the five drawn cells](doc/layout.png)
 
 The loop benches simulate the cell from `make extract`, Magic's
 capacitance-only extraction with the parallel fingers of each device merged,
@@ -182,8 +182,8 @@ stopped clock, outside CI, and `make noise-compare RUN="..."` sets the budget's
 noise equation against the noise bench of a finished sign-off run. `make crossings`
 runs the block benches at the crossings of the specification's ranges and the
 whole modulator at +-1 uA at the slow corner, outside CI, and
-its figures are recorded in the Crossings document in doc/. `make layout-plot` draws `doc/rudel_int1_layout.png` from
-the GDS.
+its figures are recorded in the Crossings document in doc/. `make layout-plot` draws `doc/layout.png` from
+the GDS of every drawn cell.
 
 ## Layout of the tree
 
