@@ -112,6 +112,17 @@ if vref_neg lt 0 or vref_pos lt 0 or vcm_neg lt 0 or vcm_pos lt 0
   echo "error: reference levels at the pins not measured"
   quit 1
 end
+* the mean current that the IP draws from vref over both windows, for the
+* reference's buffer (vref's ammeter reads negative while the IP draws)
+let iref_neg = 1
+let iref_pos = 1
+meas tran iref_neg avg i(vref) from=4.93164u to=24.46289u
+meas tran iref_pos avg i(vref) from=29.34570u to=48.87695u
+if iref_neg ge 0 or iref_pos ge 0
+  echo "error: vref's current not measured, or the IP does not draw from vref"
+  quit 1
+end
+let vref_current_ua = -1e6 * (iref_neg + iref_pos) / 2
 let vref_pin_v = (vref_neg + vref_pos) / 2
 let vcm_offset_mv = 1000 * ((vcm_neg + vcm_pos) / 2 - vref_pin_v / 2)
 let vref_step_uv = 1e6 * (vref_pos - vref_neg)
@@ -120,6 +131,7 @@ let ifs_ua = ifs * 1e6
 echo "$&ifs" > mod.ifs
 echo "vref_pin_v = $&vref_pin_v"
 echo "vref_step_uv = $&vref_step_uv"
+echo "vref_current_ua = $&vref_current_ua"
 echo "vcm_offset_mv = $&vcm_offset_mv"
 echo "ifs_ua = $&ifs_ua"
 echo "rdac1_kohm = $rdac1_text"
