@@ -29,25 +29,26 @@ How it works
                             |         +---------+----------+        | q, qb
                             |                      ^ dac, dacb      |
                             +----------------------+---- rudel_dac_driver
-                                   rudel_bias (constant gm) --> ib1, ib2
+                                   rudel_bias (constant gm) --> ib1, ib2, ib3 (pin)
 
 The electrode current flows straight into the virtual ground of the first
 integrator, with no input resistor. A 1-bit NRZ DAC of res_xhigh_po resistors
 (DAC1, 375 kOhm) returns full scale, 0.6 V over DAC1, into the same node, so
 full scale is about 1.6 uA at the typical corner. The second integrator takes
-x1 through R2 and the DAC through a T-network (DAC2), both of res_high_po,
+x1 through R2, of res_high_po, and the DAC through a double T-network (DAC2)
+whose arms from dac and dacb are res_xhigh_po, so that its value follows
+DAC1's, and whose shunts and arms at OTA2's summing nodes are res_high_po,
 whose kit model has no voltage term that could give a false operating point
-at OTA2's summing nodes (Design failures). A resonator, a
+there (Design failures). A resonator, a
 T-network of res_xhigh_po from x2 back into iin and idum, puts a zero of the
 noise transfer function in the band. The comparator decides on x2 at each
 rising clock edge, and its latch holds the bit for the whole clock.
 
-The loop's coefficient ratio a2/(a1 c1) is 2.1 at the typical corner. It
-follows the absolute product of DAC1's resistance and Cint, which in silicon
-spans about 2.1 : 1 over the corners (res_xhigh_po's +-15 %, MIM's +-11.5 %
-and the resistor's temperature coefficient), so the ratio runs from 1.37 at
-ff_hot to 2.88 at ss_cold. The resonator's coefficient g is 4.8e-4 at tt
-(both from the error budget, ``make budget``).
+The loop's coefficient ratio a2/(a1 c1) is 1.89 at the typical corner. In
+silicon it runs from 1.58 at ff_hot to 2.28 at ss_cold, about 1.44 : 1, with
+res_xhigh_po's +-15 %, MIM's +-11.5 % and the resistors' temperature
+coefficients. The resonator's coefficient g is 6.2e-4 at tt, and 3.6e-4 to
+12.2e-4 in silicon (both from the error budget, ``make budget``).
 
 Ports
 -----
@@ -63,9 +64,10 @@ Ports
      - in
      - Working-electrode current, into the first integrator's virtual ground,
        which sits near vcm. Full scale is vref/(2 RDAC1): 1.60 uA at tt,
-       1.39 uA at ss_cold and 1.88 uA at ff_hot in simulation (mod bench),
-       and 1.59, 1.30 and 2.16 uA in silicon with res_xhigh_po's temperature
-       coefficient (model bench), both from the CI run on commit 7ea4a8e.
+       1.39 uA at ss_cold and 1.88 uA at ff_hot in simulation (mod bench,
+       ``signoff sim`` on commit 6db8a8e), and 1.588, 1.292 and 2.155 uA in
+       silicon with res_xhigh_po's temperature coefficient (model bench,
+       ``make sndr-sweep`` on commit 76e54ce).
        The specified +-1 uA stays inside the loop's stable range at every
        corner.
    * - idum
@@ -76,9 +78,13 @@ Ports
      - in
      - 10.24 MHz, 0 to vdd, about 5 fF of load (hand estimate from the
        gates of the comparator's four clocked devices, 3 um by 0.15 um in
-       all, with their overlap). The rising edge starts a decision and q
-       follows 0.51 to 0.96 ns later over the corners (comparator_delay); the low half resets the
-       comparator. The benches drive it through 200 Ohm with 0.5 ns edges.
+       all, with their overlap). The rising edge starts a decision, and q
+       crosses mid-supply 0.80 to 1.59 ns after the clock pin's mid-level at
+       10 mV over the corners, and 0.89 to 1.82 ns at 1 mV (comparator
+       bench on the extracted cells, 0.2 ns clock edges, ``signoff sim`` on
+       commit 6db8a8e; smaller inputs were not timed). The low half resets
+       the comparator. The mod bench drives it through 200 Ohm with 0.5 ns
+       edges.
        Keep its jitter below about 30 ps rms, which leaves the NRZ DAC's
        jitter noise about 80 dB below a full-scale sine in the band (hand
        calculation, not simulated).
@@ -90,12 +96,29 @@ Ports
        vref/2 is an input offset of 2.7 nA, or 0.17 % of full scale.
    * - vref
      - in
-     - 1.2 V DAC reference, about 7 uA for DAC1 and DAC2 (hand estimate:
-       1.6 uA through DAC1 and about 5.7 uA through a DAC2 arm into its
-       shunt). Full scale follows it; the system's gain calibration takes out
-       its error. The benches feed it through 100 Ohm with 100 pF at the pin;
-       its mean moved by 79 uV between the two levels of the mod run at tt
-       (the CI run on commit 7ea4a8e).
+     - 1.2 V DAC reference. The IP draws 10.4, 9.2 and 12.1 uA from it on
+       average at tt, ss_cold and ff_hot, at most 12.1 uA, over both levels
+       of the mod bench (``signoff sim`` on commit 6db8a8e), mostly through
+       the res_xhigh_po arm of DAC2 that the high one of dac and dacb
+       drives. ngspice leaves out res_xhigh_po's temperature coefficient,
+       which in silicon at 85 C lowers those arms by 13 % and so raises the
+       current. Full scale follows vref; the system's gain calibration takes
+       out its error. The benches feed it through 100 Ohm with 100 pF at the
+       pin; its mean moved by 78 uV between the two levels at tt in that
+       run.
+   * - ib3
+     - out
+     - Bias current for the counter-electrode driver, which is not part of
+       the IP: a cascoded PMOS mirror of the reference current, 9.93, 7.61
+       and 14.73 uA at tt, ss_cold and ff_hot into an NMOS diode at 0.65 to
+       0.69 V. With no driver, leave it open: the pin rises to vdd and the
+       mirror's current stops. At the bias bench's operating point, leaving
+       ib3 open moved ib1 by at most 0.15 uV and ib2 by at most 0.42 uV over
+       the three corners, all of it from the current that no longer flows
+       through the bench's 1 Ohm supply; with an ideal supply they moved by
+       at most 13 nV, inside ngspice's convergence tolerance. These figures
+       are from scratch copies of the bias bench with an operating point
+       added, on commit 6db8a8e, not kept.
    * - dout, doutb
      - out
      - The stream and its complement, held for a whole clock. dout is 1 while
@@ -276,8 +299,9 @@ low).
 Where the model's figures say silicon, DAC1, the dummy and the resonator
 carry res_xhigh_po's temperature coefficient from the kit's combined model
 card (x1.069 at 0 C, x0.866 at 85 C against 27 C), which ngspice drops on the
-resistor's behavioural body; R2 and DAC2 are res_high_po, whose coefficient
-ngspice applies, so their simulated values stand, and the white part of the
+resistor's behavioural body; DAC2's res_xhigh_po arms get the same factor,
+while R2 and DAC2's other resistors are res_high_po, whose coefficient
+ngspice applies, so their simulated values stand. The white part of the
 input noise is scaled as the arrays' 4kT/R. The agree bench instead runs the model at the
 resistor values that ngspice simulates, so that both sides see the same
 circuit.
@@ -429,7 +453,7 @@ over 2 us with the electrode current of half of full scale already flowing, and
 counts from the clock at which vdd reaches 90 %. The project's own limits for
 these rows are 50 clocks after an overload or a stop and 100 after power-up.
 The figures below are from the circuit of commit e0d1b40; ``make recovery``
-was not run again after commit 7ea4a8e made R2 and DAC2 res_high_po.
+was not run on any later circuit.
 
 .. list-table:: Recovery, clocks (make recovery on commit e0d1b40)
    :header-rows: 1

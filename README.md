@@ -35,7 +35,7 @@ recovery after power-up, an overload and a stopped clock.
                           ^ dac               +----------+   +-----------+
                           |                      ^ dac, dacb      | q, qb
                           +----------------------+---- rudel_dac_driver
-                                 rudel_bias (constant gm) --> ib1, ib2
+                                 rudel_bias (constant gm) --> ib1, ib2, ib3 (pin)
 ```
 
 dout is 1 while DAC1 sinks current from iin, so the mean of the stream, taken as
@@ -142,9 +142,10 @@ review).
 
 ## Ports
 
-The ports are iin, idum, clk, vcm, vref, dout, doutb, vdd and vss. The
-datasheet, `doc/datasheet.rst`, states what the IP expects of each, and of
-vref, vcm and clk in particular.
+The ports are iin, idum, clk, vcm, vref, dout, doutb, ib3, vdd and vss. ib3
+sources the bias current of a counter-electrode driver, which is not part of
+the IP, and may be left open without one. The datasheet, `doc/datasheet.rst`,
+states what the IP expects of each, and of vref, vcm and clk in particular.
 
 ## Using it
 
@@ -167,9 +168,9 @@ Run the tests, which is what CI runs:
 
     make test
 
-`make test` runs the unit tests with pytest, then `signoff run
-signoff/rudel_int1.toml` and `signoff run signoff/rudel.toml`, each whole. Only a run whose last line reads SIGNOFF PASS is
-signed off. Rows and parts that are not met or not built yet are listed in
+`make test` runs the unit tests with pytest, then `signoff run` on every
+configuration in `signoff/`, side by side, each whole. Only a run whose last
+line reads SIGNOFF PASS is signed off. Rows and parts that are not met or not built yet are listed in
 `signoff/pending`, and while any stands there the run ends SIGNOFF OPEN.
 
 `make budget` prints the error budget that sized the design. `make
@@ -191,7 +192,7 @@ the GDS of every drawn cell.
 |---|---|
 | cells/ | xschem leaf schematics and symbols |
 | spice/ | The hand-written top level |
-| layout/ | Magic layout and extraction scripts for rudel_int1, and its plot |
+| layout/ | Magic layout and extraction scripts for the five drawn cells, and the plot script |
 | benches/ | ngspice testbenches, the model and agree benches, their post scripts, and in benches/params/ the block decks that give the model its parameters |
 | model/ | The real-number SystemVerilog model, its Verilator harness and make rules |
 | rudel/ | Error budget, block parameters, model driver, density and SNDR measurement, sweeps, figures, finger merging and plotting, in Python |
