@@ -97,8 +97,8 @@ Ports
    * - vref
      - in
      - 1.2 V DAC reference. The IP draws 10.4, 9.2 and 12.1 uA from it on
-       average at tt, ss_cold and ff_hot, at most 12.1 uA, over both levels
-       of the mod bench (``signoff sim`` on commit 6db8a8e), mostly through
+       average at tt, ss_cold and ff_hot over both levels of the mod bench
+       (``signoff sim`` on commit 6db8a8e), mostly through
        the res_xhigh_po arm of DAC2 that the high one of dac and dacb
        drives. ngspice leaves out res_xhigh_po's temperature coefficient,
        which in silicon at 85 C lowers those arms by 13 % and so raises the
