@@ -79,7 +79,7 @@ coefficient put back (the datasheet says how).
 | model_agreement: density, model against transistors | at most 1.5 % | 0.67 % | 0.25 % | 0.61 % | model and extracted |
 | dc_1ua (project row): +-1 uA held, density error | at most 2 % | 0.22 % | 0.19 % | 0.25 % | model, silicon |
 | SNDR at a 1 uA sine, peak x1 and x2 (printed, R22) |  | 72.1 dB, 77 mV, 148 mV | 71.7 dB, 63 mV, 104 mV | 70.3 dB, 109 mV, 253 mV | model, silicon |
-| noise: input noise of the whole modulator, 0.1 Hz to 80 kHz (.noise estimate) | at most 110 pA | 93.2 pA | 89.8 pA | 104.9 pA | extracted |
+| noise: input noise of the whole modulator, 0.1 Hz to 80 kHz (.noise estimate, resistor values as simulated) | at most 110 pA | 93.2 pA | 89.8 pA | 104.9 pA | extracted |
 | noise_typ (stretch) | at most 85 pA at tt | 93.2 pA, not met |  |  | extracted |
 | ota1_ugf | at least 40 MHz | 58.3 MHz | 46.8 MHz | 78.2 MHz | extracted |
 | loop1_pm | at least 55 deg | 71.2 deg | 71.3 deg | 72.7 deg | extracted |
